@@ -1,0 +1,40 @@
+* Sources and loads around the whole ADC. The including deck drives vin_source, clk_source, pd_source and rst_n.
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* REFERENCES
+vrefp refp_source 0 1.05
+rrefp refp_source vrefp 50
+vrefn refn_source 0 0.15
+rrefn refn_source vrefn 50
+
+* RANGE AND CONTROL PINS
+vnarrow narrow_source 0 {narrow*vdd}
+rnarrow narrow_source narrow 50
+rcolumn vin_source vin 1k
+rclk clk_source clk 50
+rpd pd_source pd 50
+
+* HOST BIAS MIRROR
+* The host's PMOS mirror runs from its own supply, whose compliance is VDDA at most.
+vhost host 0 {vdd}
+ihost host_gate 0 10u
+xhost_diode host_gate host_gate host host sg13_lv_pmos w=4u l=2u
+xhost_mirror ibias_line host_gate host host sg13_lv_pmos w=4u l=2u
+xcline ibias_line 0 cparasitic c=1p
+vibias ibias_line ibias 0
+
+* ADC
+xdut vin vrefp vrefn narrow clk pd rst_n ibias d0 d1 d2 d3 vdda vddd 0 lapseflash
+
+* OUTPUT LOADS
+xload0 dl0 d0 vddd 0 sg13g2_inv_1
+xload1 dl1 d1 vddd 0 sg13g2_inv_1
+xload2 dl2 d2 vddd 0 sg13g2_inv_1
+xload3 dl3 d3 vddd 0 sg13g2_inv_1
+xcw_d0 d0 0 cparasitic c=10f
+xcw_d1 d1 0 cparasitic c=10f
+xcw_d2 d2 0 cparasitic c=10f
+xcw_d3 d3 0 cparasitic c=10f

@@ -1,0 +1,114 @@
+* Preamplifier operating point and gain over the input common mode
+.include corner.inc
+.include ../circuits/comparator.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vtail vddtail 0 {vdd}
+vswitch vddswitch 0 {vdd}
+vsstail vsstail 0 0
+
+* STAND-IN BIAS
+ibn vdda vbn 5u
+xbn vbn vbn 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+cbn vbn 0 3p
+ibp vbp 0 5u
+xbp vbp vbp vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
+cbp vbp vdda 3p
+vswref vswsrc 0 0.6
+rsw vswsrc vsw 1k
+csw vsw 0 1p
+
+* THRESHOLD REFERENCES
+* Each device runs at 100 nA times W/L, which is taken as its threshold.
+ithn1 vdda vthn1 100n
+xthn1 vthn1 vthn1 0 0 sg13_lv_nmos w=1u l=1u ng=1
+ithn5 vdda vthn5 200n
+xthn5 vthn5 vthn5 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+ithp1 vthp1 0 100n
+xthp1 vthp1 vthp1 vdda vdda sg13_lv_pmos w=1u l=1u ng=1
+ithp5 vthp5 0 200n
+xthp5 vthp5 vthp5 vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
+
+* INPUTS
+* The tap follows the common mode, and vin sits a small step above or below it.
+vcm cm 0 0.6
+vstep vinsrc cm 0
+rvin vinsrc vin 1k
+rtap cm tap 4k
+
+* DEVICE UNDER TEST
+* The latch rests in reset with clk held low.
+xdut vin tap outp outn vbn vbp vsw vdda vddtail vddswitch 0 vsstail preamp
+xlat outp outn clk t tb vdda vddd 0 latch
+vclk clk 0 0
+xt1 n1 t t vddd 0 sg13g2_nand2_1
+xt2 n2 t t vddd 0 sg13g2_nand2_1
+xt3 n3 t t vddd 0 sg13g2_nand2_1
+xb1 m1 tb tb vddd 0 sg13g2_nand2_1
+xb2 m2 tb tb vddd 0 sg13g2_nand2_1
+xb3 m3 tb tb vddd 0 sg13g2_nand2_1
+xct t 0 cparasitic c=10f
+xctb tb 0 cparasitic c=10f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set step = 0.5m
+alter vstep dc = $step
+dc vcm 0.15 1.05 0.025
+alter vstep dc = -$step
+dc vcm 0.15 1.05 0.025
+
+* Gain from the two steps, the rest from the operating point at +step
+let vcm = dc1.v(cm)
+let gain = (dc1.v(outp) - dc1.v(outn) - dc2.v(outp) + dc2.v(outn)) / (2 * $step)
+let vdd_now = dc1.v(vdda)
+let out_cm = (dc1.v(outp) + dc1.v(outn)) / 2
+let i_pmos = -dc1.i(vtail)
+let i_nmos = dc1.i(vsstail) + dc1.i(vswitch)
+let sn = dc1.v(xdut.sn)
+let sp = dc1.v(xdut.sp)
+
+* SATURATION MARGINS
+* Vdsat is estimated as Vgs - Vth with a floor of 0.1 V for weak inversion.
+let floor = 0.1 + 0 * vcm
+let vdsat = dc1.v(vbn) - dc1.v(vthn5)
+let m_ntail = sn - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let vdsat = dc1.v(vthp5) - dc1.v(xdut.switch)
+let m_ptail = vdd_now - sp - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let vdsat = vcm - sn - dc1.v(vthn1)
+let m_nin = dc1.v(outn) - sn - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let vdsat = sp - vcm - vdd_now + dc1.v(vthp1)
+let m_pin = sp - dc1.v(xdut.foldp) - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let vdsat = dc1.v(vthp5) - dc1.v(vbp)
+let m_load = vdd_now - dc1.v(outp) - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+
+* TABLE
+let i_nmos_ua = i_nmos * 1e6
+let i_pmos_ua = i_pmos * 1e6
+set width = 200
+print vcm gain out_cm i_nmos_ua i_pmos_ua m_ntail m_ptail m_nin m_pin m_load
+
+* FIGURES
+* The minimum is taken over the taps from 0.2 to 1.0 V.
+let inside = (vcm ge 0.1999) * (vcm le 1.0001)
+let gain_inside = gain * inside + 1e6 * (1 - inside)
+let gain_min = vecmin(gain_inside)
+let index = 0
+let vcm_at_min = 0
+while index < length(vcm)
+  if gain_inside[index] = gain_min
+    let vcm_at_min = vcm[index]
+  end
+  let index = index + 1
+end
+echo "gain_min = $&gain_min"
+echo "vcm_at_gain_min = $&vcm_at_min"
+let gain_max = vecmax(gain * inside)
+echo "gain_max = $&gain_max"
+.endc
+.end

@@ -1,0 +1,31 @@
+lapseflash ramp through the column resistance
+.include blocks.inc
+.include harness.inc
+
+* RAMP
+* From VL - 0.25 LSB to VH + 0.25 LSB at 8 samples per LSB, one sample per cycle.
+.param period = {1u/fclk_mhz}
+.param lsb = {narrow > 0.5 ? 0.028125 : 0.05625}
+.param vlow = {narrow > 0.5 ? 0.375 : 0.15}
+.param samples = 132
+.param ramp_start = {4*period}
+.param ramp_end = {ramp_start + samples*period}
+.param vbegin = {vlow - 0.25*lsb}
+.param vend = {vbegin + samples*lsb/8}
+vin vin_source 0 pwl(0 {vbegin} {ramp_start} {vbegin} {ramp_end} {vend})
+vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
+vpd pd_source 0 0
+vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
+
+.option method=gear reltol=1e-4
+.tran 20p {ramp_end + 2*period}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vin_source) v(rst_n) v(narrow) v(d0) v(d1) v(d2) v(d3)
+run
+wrdata ramp.dat v(clk) v(vin_source) v(rst_n) v(narrow) v(d0) v(d1) v(d2) v(d3)
+.endc
+.end

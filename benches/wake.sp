@@ -1,0 +1,55 @@
+lapseflash wake-up from power-down, narrow range
+.include blocks.inc
+.include harness.inc
+
+* TIMING
+* PD is held long enough for the host line to float up to its compliance, VIN moves
+* during PD from 3 LSB below tap probe_tap to 0.25 LSB above it, and PD is released
+* just after a falling CLK edge. The second run never asserts PD and gives the
+* reference code and bias levels.
+.param narrow = 1
+.param period = 4n
+.param lsb = 0.028125
+.param vlow = 0.375
+.param vin_final = {vlow + (probe_tap + 0.25)*lsb}
+.param vin_start = {vlow + (probe_tap - 3)*lsb}
+.param pd_enable = 1
+.param pd_on = 20.3n
+.param move = 60n
+.param release = {35*period + 150p}
+.csparam release_time = {35*period + 150p}
+.csparam vin_reference = {vlow + (probe_tap + 0.25)*lsb}
+vin vin_source 0 pwl(0 {vin_start} {move} {vin_start} {move + 100p} {vin_final})
+vpd pd_source 0 pwl(0 0 {pd_on} 0 {pd_on + 100p} {pd_enable*vdd} {release} {pd_enable*vdd} {release + 100p} 0)
+vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
+vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
+
+.option method=gear reltol=1e-4
+.tran 20p {release + 60n}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(xdut.clkd) v(d0) v(d1) v(d2) v(d3) v(ibias) v(xdut.vbn) v(xdut.vbp) v(vdda) v(narrow) v(vin_source) v(xdut.xcore.xcmp8.outp) v(xdut.xcore.xcmp8.outn)
+run
+let clkd = v(xdut.clkd)
+let ibias = v(ibias)
+let vbn_gs = v(xdut.vbn)
+let vbp_gs = v(vdda) - v(xdut.vbp)
+let tail_drop = 2*v(vdda) - v(xdut.xcore.xcmp8.outp) - v(xdut.xcore.xcmp8.outn)
+meas tran ibias_release_v find v(ibias) at=$&release_time
+wrdata wake.dat v(pd) clkd v(d0) v(d1) v(d2) v(d3) ibias vbn_gs vbp_gs tail_drop v(narrow) v(vin_source)
+
+alterparam pd_enable = 0
+alterparam vin_start = $&vin_reference
+reset
+tran 20p 60n
+let clkd = v(xdut.clkd)
+let ibias = v(ibias)
+let vbn_gs = v(xdut.vbn)
+let vbp_gs = v(vdda) - v(xdut.vbp)
+let tail_drop = 2*v(vdda) - v(xdut.xcore.xcmp8.outp) - v(xdut.xcore.xcmp8.outn)
+wrdata wake_reference.dat v(pd) clkd v(d0) v(d1) v(d2) v(d3) ibias vbn_gs vbp_gs tail_drop v(narrow) v(vin_source)
+.endc
+.end

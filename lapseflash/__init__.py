@@ -1,0 +1,1 @@
+"""Transfer function, record reading and figures of the lapseflash ADC."""
