@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
