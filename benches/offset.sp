@@ -46,7 +46,7 @@ xload_tb3 tbl3 tb vddd vddd 0 sg13g2_nand2_1
 xcw_t t 0 cparasitic c=5f
 xcw_tb tb 0 cparasitic c=5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -57,7 +57,8 @@ while decision < 10
   let middle = (low + high)/2
   alterparam delta = $&middle
   reset
-  tran 20p 15.5n
+  tran 100p 15.5n
+  rusage time
   meas tran t_level find v(t) at=15.4n
   meas tran tb_level find v(tb) at=15.4n
   if t_level > tb_level

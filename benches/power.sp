@@ -16,13 +16,14 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 20p {settle + window}
 
 .control
 set num_threads=1
 save vdda#branch vddd#branch vrefp#branch vibias#branch
 run
+rusage time
 meas tran analog_a avg i(vdda) from=16n to=272n
 meas tran digital_a avg i(vddd) from=16n to=272n
 meas tran ladder_a avg i(vrefp) from=16n to=272n

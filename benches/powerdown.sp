@@ -13,13 +13,14 @@ vclk clk_source 0 pulse({clock_high*vdd} {(1 - clock_high)*vdd} {period/2} 100p 
 vpd pd_source 0 pwl(0 0 {5*period + 300p} 0 {5*period + 400p} {vdd})
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 50p 200n
 
 .control
 set num_threads=1
 save vdda#branch vddd#branch vibias#branch v(ibias) v(clk) v(xdut.clkc)
 run
+rusage time
 meas tran analog_a avg i(vdda) from=150n to=200n
 meas tran digital_a avg i(vddd) from=150n to=200n
 meas tran ibias_a avg i(vibias) from=150n to=200n

@@ -31,7 +31,7 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 20p {t0 + 12*hold + period}
 
 .control
@@ -40,6 +40,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(vin_source) v(vin) v(rst_n) v(narrow) v(d0) v(d1) v(d2) v(d3) v(xdut.xcore.tap1) v(xdut.xcore.tap8) v(xdut.xcore.tap14) v(xdut.xcore.tap15)
 run
+rusage time
 wrdata step.dat v(clk) v(vin_source) v(vin) v(rst_n) v(narrow) v(d0) v(d1) v(d2) v(d3) v(xdut.xcore.tap1) v(xdut.xcore.tap8) v(xdut.xcore.tap14) v(xdut.xcore.tap15)
 .endc
 .end

@@ -24,7 +24,7 @@ vpd pd_source 0 pwl(0 0 {pd_on} 0 {pd_on + 100p} {pd_enable*vdd} {release} {pd_e
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 20p {release + 60n}
 
 .control
@@ -33,6 +33,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pd) v(xdut.clkd) v(d0) v(d1) v(d2) v(d3) v(ibias) v(xdut.vbn) v(xdut.vbp) v(vdda) v(narrow) v(vin_source) v(xdut.xcore.xcmp8.outp) v(xdut.xcore.xcmp8.outn)
 run
+rusage time
 let clkd = v(xdut.clkd)
 let ibias = v(ibias)
 let vbn_gs = v(xdut.vbn)
@@ -45,6 +46,7 @@ alterparam pd_enable = 0
 alterparam vin_start = $&vin_reference
 reset
 tran 20p 60n
+rusage time
 let clkd = v(xdut.clkd)
 let ibias = v(ibias)
 let vbn_gs = v(xdut.vbn)

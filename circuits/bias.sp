@@ -7,91 +7,61 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdp pdb pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FAST-CHARGE WINDOW
-* The window opens when PD falls and closes after the RC delay below, about 11 ns at tt.
-xd0n pdd pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd0p pdd pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xrdl pdd dl vss rppd w=0.5u l=90u b=0                     ; 47 kOhm
-xcdl dl vss cap_cmim w=14u l=14u                          ; 0.29 pF
-xd1n dlb dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1p dlb dl vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xd2n dly dlb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2p dly dlb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xbn1 boost pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xbn2 boost dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xbp1 bstk pd vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xbp2 boost dly bstk vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xbin boostb boost vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xbip boostb boost vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+* boost is high from the fall of PD until the RC below charges past the inverter threshold,
+* about 7 ns. A short PD pulse leaves the RC partly charged and gives a shorter window.
+xrdelay pdb delay vss rppd w=1u l=190u b=0                    ; 49 kohm
+xcdelay delay vss cap_cmim w=12u l=12u                       ; 0.22 pF, 11 ns with xrdelay
+xdelayn delayb delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdelayp delayb delay vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnanda boostb pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnandb boostb delayb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnandc boostb pdb nandm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnandd nandm delayb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xboostn boost boostb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xboostp boost boostb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 
-* INPUT STAGE
-* The pin is held by a local loop (xmin with the common-source stage xma) because a plain diode
-* on the 1 pF host line settles with C n Ut / I, about 4.5 ns, far too slow for the wake-up.
-* This is a feedback loop. Its stability has only been seen in transient so far, with no ringing
-* at tt, ss_cold, ss_hot and ff_hot when the floated line is released.
-xmin nib gin ibias ibias sg13_lv_pmos w=10u l=0.13u ng=4   ; short, to keep the loop's second pole fast
-xmas vas pd vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2     ; power-down switch
-xma gin ibias vas vdda sg13_lv_pmos w=8u l=0.5u ng=4      ; about 17 uA through xra
-xra gin ras vss rppd w=1u l=57.5u b=0                     ; 15 kOhm
-xsra ras pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpug gin pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+* INPUT
+* The host line sits at VDDA after power-down. At release the input stack discharges it with
+* its own large-signal current, and the last 1% follows the stack's small-signal time constant,
+* so both devices run in weak inversion for the most gm that 10 uA can give. The upper diode
+* sets the cascode gates, so every mirror's lower device sees the drain voltage of xin.
+xpassn ibias pdb ntop vss sg13_lv_nmos w=2u l=0.5u ng=1       ; narrow and long, to hold the floating pin's leakage under 0.1 uA
+xpassp ibias pd ntop vdda sg13_lv_pmos w=16u l=0.5u ng=4      ; discharges the line from VDDA at a few mA, long for leakage
+xcasin ntop ntop nin vss sg13_lv_nmos w=20u l=0.5u ng=4       ; cascode diode, weak inversion at 10 uA
+xin nin nin vss vss sg13_lv_nmos w=20u l=0.5u ng=4            ; weak inversion at 10 uA
+xinoff nin pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* REFERENCE DIODE
-* Self-cascoded NMOS pairs on nib keep the bottom devices at equal Vds, because plain devices in
-* weak inversion lose about 30% of mirror accuracy to DIBL between 0.3 and 0.7 V of drain.
-xmr1 nrx nib vss vss sg13_lv_nmos w=2u l=0.5u ng=1        ; 10 uA, small gate load on nib
-xmr2 nib nib nrx vss sg13_lv_nmos w=4u l=0.5u ng=1        ; twice as wide, sets about 80 mV on nrx
-xpdr nib pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* PMOS REFERENCE VPX
-xmnx1 nxx nib vss vss sg13_lv_nmos w=2u l=0.5u ng=1    ; 10 uA
-xmnx2 vpx nib nxx vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmpx vpx vpx vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2   ; unit density
-xpux vpx pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* VBN LINE
-xmpn vbn vpx vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4   ; 20 uA
-xmnd vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1     ; unit density
-xpdn_bn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* INPUT BOOST
+* While boost is high a stack nine times the input, fed 90 uA through xrfeed, sits beside it
+* at the same current density. The host line then settles ten times faster, and the
+* feed's spread over supply and corner leaves only a few mV to recover at handover.
+xfcswitch ntop boost fctop vss sg13_lv_nmos w=20u l=0.13u ng=4  ; 20 mV of drop at 100 uA
+xfccas fctop fctop fcmid vss sg13_lv_nmos w=180u l=0.5u ng=36 ; nine times xcasin
+xfcin fcmid fcmid vss vss sg13_lv_nmos w=180u l=0.5u ng=36    ; nine times xin
+xfcoff fctop delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; off in power-down, so ntop floats up and the pass devices leak less
+xfeedsw feed boostb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xrfeed feed ntop vss rppd w=1u l=26u b=0                       ; 7 kohm, 90 uA into the stacks at tt
 
 * VBP LINE
-xmnp1 npx nib vss vss sg13_lv_nmos w=4u l=0.5u ng=1    ; 20 uA
-xmnp2 vbp nib npx vss sg13_lv_nmos w=8u l=0.5u ng=2
-xmpd vbp vbp vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4   ; unit density
-xpup_bp vbp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Both lines carry eight units, so their diodes charge the comparator gates at release and
+* hold them against kickback with a time constant of about 2 ns.
+xsinkp sinkp nin vss vss sg13_lv_nmos w=80u l=0.5u ng=16     ; 40 uA, four times the input
+xcasp vbp ntop sinkp vss sg13_lv_nmos w=80u l=0.5u ng=16      ; matches xcasin
+xlinep vbp vbp vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4      ; eight PMOS units at 5 uA
+xoffp vbp pdb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+
+* VBN LINE
+xsourcen vbn vbp vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4    ; 40 uA copied from the VBP line
+xlinen vbn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4         ; eight NMOS units at 5 uA
+xoffn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * VSW LINE
-xmps vsw vpx vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2   ; 10 uA
-xrsw vsw vss vss rppd w=2u l=461u b=0                  ; 60 kOhm, 0.60 V at 10 uA
-xpdn_sw vsw pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* BOOST BRANCHES
-* While the window is open every line carries 4 to 10 times its current into as many times its
-* diode width, so it settles fast to its final voltage. Switches sit at the drains, where their
-* drop leaves the devices in saturation.
-xmpvb vnxs vpx vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4    ; 20 uA into vnx, gate of the VBP boost
-xspvb vnx boost vnxs vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmnv vnx vnx vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-xpdv vnx boostb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-xmxb1 nxb nib vss vss sg13_lv_nmos w=8u l=0.5u ng=4       ; 40 uA more into vpx
-xmxb2 vxb1 nib nxb vss sg13_lv_nmos w=16u l=0.5u ng=4
-xsxb1 vpx boost vxb1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmpxb vxb2 vpx vdda vdda sg13_lv_pmos w=16u l=0.5u ng=8   ; 4 times xmpx
-xsxb2 vpx boostb vxb2 vdda sg13_lv_pmos w=8u l=0.13u ng=4
-
-xmpnb bnb1 vpx vdda vdda sg13_lv_pmos w=48u l=0.5u ng=24  ; 120 uA
-xspnb vbn boost bnb1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmndb bnb2 vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6     ; 6 times xmnd
-xsndb vbn boost bnb2 vss sg13_lv_nmos w=8u l=0.13u ng=4
-
-xmnpb bpb1 vnx vss vss sg13_lv_nmos w=24u l=0.5u ng=6     ; 120 uA
-xsnpb vbp boost bpb1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmpdb bpb2 vbp vdda vdda sg13_lv_pmos w=48u l=0.5u ng=24  ; 6 times xmpd
-xspdb vbp boostb bpb2 vdda sg13_lv_pmos w=16u l=0.13u ng=8
-
-xmpsb swb1 vpx vdda vdda sg13_lv_pmos w=40u l=0.5u ng=20  ; 100 uA
-xspsb vsw boost swb1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-xrswb vsw swb2 vss rppd w=2u l=46u b=0                    ; 6 kOhm, a tenth of xrsw
-xsrsb swb2 boost vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* A divider at half of VDDA with a 3 kohm source, which settles in a few ns after release.
+* The switch level then follows the supply, as the pair headroom does.
+xswtop swtop pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4    ; 10 ohm, small against the divider
+xrtop swtop vsw vss rppd w=2u l=44u b=0                      ; 6 kohm
+xrbottom vsw swbottom vss rppd w=2u l=44u b=0                ; matches xrtop
+xswbottom swbottom pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 10 ohm, matches xswtop
+xoffsw vsw pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends

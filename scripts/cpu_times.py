@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""Prints the ngspice analysis CPU time of every bench of the last sign-off runs."""
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def main(root):
+    totals = defaultdict(float)
+    runs = defaultdict(int)
+    for log in sorted(Path(root).glob("*/spec/*/*/run.log")):
+        config, bench = log.parts[-5], log.parts[-3]
+        times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
+        if not times:
+            print(f"{log}: no CPU time in the log", file=sys.stderr)
+            return 1
+        totals[config, bench] += sum(times)
+        runs[config, bench] += 1
+    if not totals:
+        print(f"no bench logs under {root}", file=sys.stderr)
+        return 1
+    print(f"{'configuration':<16} {'bench':<12} {'runs':>5} {'CPU s':>9}")
+    for (config, bench), seconds in sorted(totals.items()):
+        print(f"{config:<16} {bench:<12} {runs[config, bench]:>5} {seconds:>9.0f}")
+    print(f"{'total':<16} {'':<12} {sum(runs.values()):>5} {sum(totals.values()):>9.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))
