@@ -4,21 +4,22 @@ lapseflash wake-up from power-down, narrow range
 
 * TIMING
 * PD is held long enough for the host line to float up to its compliance, VIN moves
-* during PD from 3 LSB below tap probe_tap to 0.25 LSB above it, and PD is released
+* during PD from 3 LSB below the probed tap to 0.25 LSB above it, and PD is released
 * just after a falling CLK edge. The second run never asserts PD and gives the
 * reference code and bias levels.
 .param narrow = 1
+.param tap = {probe_tap}
 .param period = 4n
 .param lsb = 0.028125
 .param vlow = 0.375
-.param vin_final = {vlow + (probe_tap + 0.25)*lsb}
-.param vin_start = {vlow + (probe_tap - 3)*lsb}
+.param vin_final = {vlow + (tap + 0.25)*lsb}
+.param vin_start = {vlow + (tap - 3)*lsb}
 .param pd_enable = 1
 .param pd_on = 20.3n
 .param move = 60n
 .param release = {35*period + 150p}
 .csparam release_time = {35*period + 150p}
-.csparam vin_reference = {vlow + (probe_tap + 0.25)*lsb}
+.csparam vin_reference = {vlow + (tap + 0.25)*lsb}
 vin vin_source 0 pwl(0 {vin_start} {move} {vin_start} {move + 100p} {vin_final})
 vpd pd_source 0 pwl(0 0 {pd_on} 0 {pd_on + 100p} {pd_enable*vdd} {release} {pd_enable*vdd} {release + 100p} 0)
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
