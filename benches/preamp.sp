@@ -1,10 +1,10 @@
 * Preamplifier operating point and gain over the input common mode
 .include corner.inc
 .include ../circuits/comparator.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}
+vpre vddpre 0 {vdd}
 vddd vddd 0 {vdd}
 vtail vddtail 0 {vdd}
 vswitch vddswitch 0 {vdd}
@@ -35,13 +35,13 @@ xthp5 vthp5 vthp5 vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
 * INPUTS
 * The tap follows the common mode, and vin sits a small step above or below it.
 vcm cm 0 0.6
-vstep vinsrc cm 0
+vstep vinsrc cm 0 ac 1
 rvin vinsrc vin 1k
 rtap cm tap 4k
 
 * DEVICE UNDER TEST
 * The latch rests in reset with clk held low.
-xdut vin tap outp outn vbn vbp vsw vdda vddtail vddswitch 0 vsstail preamp
+xdut vin tap outp outn vbn vbp vsw vddpre vddtail vddswitch 0 vsstail preamp
 xlat outp outn clk t tb vdda vddd 0 latch
 vclk clk 0 0
 xt1 n1 t t vddd 0 sg13g2_nand2_1
@@ -50,8 +50,8 @@ xt3 n3 t t vddd 0 sg13g2_nand2_1
 xb1 m1 tb tb vddd 0 sg13g2_nand2_1
 xb2 m2 tb tb vddd 0 sg13g2_nand2_1
 xb3 m3 tb tb vddd 0 sg13g2_nand2_1
-xct t 0 cparasitic c=10f
-xctb tb 0 cparasitic c=10f
+xct t 0 cparasitic c=5f
+xctb tb 0 cparasitic c=5f
 
 .option method=gear reltol=1e-4
 
@@ -66,9 +66,10 @@ dc vcm 0.15 1.05 0.025
 * Gain from the two steps, the rest from the operating point at +step
 let vcm = dc1.v(cm)
 let gain = (dc1.v(outp) - dc1.v(outn) - dc2.v(outp) + dc2.v(outn)) / (2 * $step)
-let vdd_now = dc1.v(vdda)
+let vdd_now = dc1.v(vddpre)
 let out_cm = (dc1.v(outp) + dc1.v(outn)) / 2
 let i_pmos = -dc1.i(vtail)
+let i_total = -(dc1.i(vpre) + dc1.i(vtail) + dc1.i(vswitch))
 let i_nmos = dc1.i(vsstail) + dc1.i(vswitch)
 let sn = dc1.v(xdut.sn)
 let sp = dc1.v(xdut.sp)
@@ -90,8 +91,9 @@ let m_load = vdd_now - dc1.v(outp) - (vdsat gt floor) * vdsat - (vdsat le floor)
 * TABLE
 let i_nmos_ua = i_nmos * 1e6
 let i_pmos_ua = i_pmos * 1e6
+let i_total_ua = i_total * 1e6
 set width = 200
-print vcm gain out_cm i_nmos_ua i_pmos_ua m_ntail m_ptail m_nin m_pin m_load
+print vcm gain out_cm i_nmos_ua i_pmos_ua i_total_ua m_ntail m_ptail m_nin m_pin m_load
 
 * FIGURES
 * The minimum is taken over the taps from 0.2 to 1.0 V.
@@ -110,5 +112,42 @@ echo "gain_min = $&gain_min"
 echo "vcm_at_gain_min = $&vcm_at_min"
 let gain_max = vecmax(gain * inside)
 echo "gain_max = $&gain_max"
+let out_cm_min = vecmin(out_cm)
+let out_cm_max = vecmax(out_cm)
+echo "out_cm_range = $&out_cm_min $&out_cm_max"
+let i_total_max = vecmax(i_total_ua)
+echo "i_total_max_ua = $&i_total_max"
+
+* OUTPUT TIME CONSTANT AND INPUT CAPACITANCE
+* Small-signal, with the latch in reset as its load. The time constant is taken from
+* the -3 dB frequency, so a fold pole adds to it at the low taps.
+alter vstep dc = 0
+setplot const
+let points = vector(5)
+let points[0] = 0.2
+let points[1] = 0.4
+let points[2] = 0.6
+let points[3] = 0.8
+let points[4] = 1.0
+let tau_ns = vector(5)
+let cin_ff = vector(5)
+let index = 0
+while index < 5
+  let here = points[index]
+  alter vcm dc = $&here
+  ac dec 40 1e6 1e10
+  let response = abs(v(outp) - v(outn))
+  let corner_level = response[0]/sqrt(2)
+  meas ac f_3db when response=$&corner_level fall=1
+  let tau_ns[index] = 1e9/(2*pi*f_3db)
+  let cin_now = abs(imag(i(vstep))[40])/(2*pi*real(frequency[40]))*1e15
+  let cin_ff[index] = cin_now
+  let index = index + 1
+end
+print points tau_ns cin_ff
+let tau_max = vecmax(tau_ns)
+echo "tau_max_ns = $&tau_max"
+let cin_max = vecmax(cin_ff)
+echo "cin_max_ff = $&cin_max"
 .endc
 .end
