@@ -5,7 +5,8 @@ lapseflash comparator offset by successive approximation
 
 * SOURCES
 * The trip point is searched over +-32 mV in ten decisions. Each decision is a fresh
-* transient whose fourth conversion is read, and the mismatch draw stays the same.
+* transient whose second conversion is read, and the mismatch draw stays the same.
+* RST_N is low at the operating point, so the synchroniser starts with the clock enabled.
 .param period = 4n
 .param delta = 0
 vdda vdda 0 {vdd}
@@ -17,7 +18,7 @@ rtap tap_source tap 8k
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 rclk clk_source clk 50
 vpd pd 0 0
-vrst rst_n 0 {vdd}
+vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * HOST BIAS MIRROR
 vhost host 0 {vdd}
@@ -57,10 +58,10 @@ while decision < 10
   let middle = (low + high)/2
   alterparam delta = $&middle
   reset
-  tran 100p 15.5n
+  tran 100p 10n
   rusage time
-  meas tran t_level find v(t) at=15.4n
-  meas tran tb_level find v(tb) at=15.4n
+  meas tran t_level find v(t) at=9.9n
+  meas tran tb_level find v(tb) at=9.9n
   if t_level > tb_level
     let high = middle
   else
