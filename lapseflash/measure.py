@@ -168,11 +168,27 @@ def settle_time(time, wave, final, start, tolerance=0.01):
     return float(time[outside[-1] + 1])
 
 
+def cycle_mean(time, wave, period, points=50):
+    """Mean of wave over the clock period that ends at each point of a uniform grid.
+
+    The comparators kick their bias and output nodes once a cycle, so a line is
+    judged by its mean over a cycle and not by its value at one instant.
+    """
+    if time[-1] - time[0] <= period:
+        raise RecordError("record shorter than one clock period")
+    step = period / points
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    values = np.interp(grid, time, wave)
+    area = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) * step / 2)])
+    return grid[points:], (area[points:] - area[:-points]) / period
+
+
 def wake_figures(record, reference, vdd, narrow, vin_final, bias_names):
     """Wake-up time from the PD release to a lasting correct code and settled bias lines.
 
     record and reference hold the same waveforms, the reference from a run in
-    which PD is never asserted. D is read just before each CLKD rising edge.
+    which PD is never asserted. D is read just before each CLKD rising edge, and
+    each bias line is taken as its mean over one clock period.
     """
     time = record["time"]
     releases = crossings(time, record["pd"], vdd / 2, rising=False)
@@ -206,10 +222,12 @@ def wake_figures(record, reference, vdd, narrow, vin_final, bias_names):
         raise RecordError(f"no lasting code {expected} after the PD release")
     code_time = after[wrong[-1] + 1] if len(wrong) else after[0]
 
+    period = float(np.median(np.diff(ref_edges)))
     bias_time = release
     for name in bias_names:
-        final = float(np.interp(ref_time[-1], ref_time, reference[name]))
-        bias_time = max(bias_time, settle_time(time, record[name], final, release))
+        final = cycle_mean(ref_time, reference[name], period)[1][-1]
+        grid, mean = cycle_mean(time, record[name], period)
+        bias_time = max(bias_time, settle_time(grid, mean, final, release))
 
     return {
         "wake_ns": (max(code_time, bias_time) - release) * 1e9,

@@ -204,12 +204,27 @@ def vin_of_code(code):
     return transfer.ideal_transitions(1)[code - 1] + 0.25 * transfer.lsb(1)
 
 
-@pytest.mark.parametrize("correct_from, bias_settled, expected", [(112e-9, 115e-9, 15), (122.2e-9, 104e-9, 22)])
+# A bias step at bias_settled enters the 1% band of its one-cycle mean 0.98 of a period later.
+@pytest.mark.parametrize("correct_from, bias_settled, expected", [(112e-9, 115e-9, 18.92), (122.2e-9, 104e-9, 22)])
 def test_wake_is_the_later_of_code_and_bias(correct_from, bias_settled, expected):
     figures = measure.wake_figures(wake_run(correct_from=correct_from, bias_settled=bias_settled),
                                    wake_reference(), VDD, 1, vin_of_code(8), ["ibias"])
     assert figures["wake_ns"] == pytest.approx(expected, abs=0.1)
     assert figures["reference_error_lsb"] == 0
+
+
+def test_wake_bias_ripple_at_the_clock_is_averaged():
+    run = wake_run(correct_from=112e-9, bias_settled=115e-9)
+    run["ibias"] = run["ibias"] + np.where(np.mod(run["time"], 4e-9) < 2e-9, 0.05, -0.05)
+    figures = measure.wake_figures(run, wake_reference(), VDD, 1, vin_of_code(8), ["ibias"])
+    assert figures["bias_ns"] == pytest.approx(18.92, abs=0.1)
+
+
+def test_cycle_mean_of_a_ramp_lags_half_a_period():
+    time = np.linspace(0, 40e-9, 4001)
+    grid, mean = measure.cycle_mean(time, time * 1e9, 4e-9)
+    assert mean[-1] == pytest.approx(38.0, abs=1e-3)
+    assert grid[-1] == pytest.approx(40e-9, abs=1e-12)
 
 
 def test_wake_without_clkd_after_release_fails():
