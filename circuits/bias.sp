@@ -8,7 +8,7 @@ xpdp pdb pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FAST-CHARGE WINDOW
 * boost is high from the fall of PD until the RC below charges past the inverter threshold,
-* about 11 ns at tt. A short PD pulse leaves the RC partly charged and gives a shorter window.
+* a little over half of the RC. A short PD pulse leaves the RC partly charged and gives a shorter window.
 xrdelay pdb delay vss rppd w=1u l=290u b=0                    ; 75 kohm
 xcdelay delay vss cap_cmim w=12u l=12u                       ; 0.22 pF, 16 ns with xrdelay
 xdelayn delayb delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
