@@ -5,10 +5,6 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-PREAMP_CORNERS := tt ss_cold ss_hot
-CLKGATE_CORNERS := tt ss_hot
-
-.PHONY: all encoder test typical signoff check preamp clkgate clean
 
 all: encoder circuits/core.sp
 
@@ -38,20 +34,21 @@ check: all
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # BLOCK SWEEPS OUTSIDE SIGN-OFF
-preamp:
-	@for corner in $(PREAMP_CORNERS); do \
-	  mkdir -p build/preamp/$$corner && cp $(SPICEINIT) build/preamp/$$corner/ && \
-	  $(PYTHON) scripts/corner.py $$corner > build/preamp/$$corner/corner.inc && \
-	  (cd build/preamp/$$corner && ngspice -b $(CURDIR)/benches/preamp.sp > preamp.log 2>&1) || exit 1; \
-	  echo "build/preamp/$$corner/preamp.log"; \
-	done
+# Each runs one block bench at its corners and leaves the log in build/BENCH/CORNER.
+preamp_CORNERS := tt ss_cold ss_hot
+regeneration_CORNERS := ss_hot tt
+bias_CORNERS := tt ss_cold ss_hot ff_hot
+clkgate_CORNERS := tt ss_hot
+ladder_CORNERS := tt ss_cold ss_hot ff_hot
+SWEEPS := preamp regeneration bias clkgate ladder
+.PHONY: all encoder test typical signoff check clean $(SWEEPS)
 
-clkgate:
-	@for corner in $(CLKGATE_CORNERS); do \
-	  mkdir -p build/clkgate/$$corner && cp $(SPICEINIT) build/clkgate/$$corner/ && \
-	  $(PYTHON) scripts/corner.py $$corner > build/clkgate/$$corner/corner.inc && \
-	  (cd build/clkgate/$$corner && ngspice -b $(CURDIR)/benches/clkgate.sp > clkgate.log 2>&1) || exit 1; \
-	  echo "build/clkgate/$$corner/clkgate.log"; \
+$(SWEEPS):
+	@for corner in $($@_CORNERS); do \
+	  mkdir -p build/$@/$$corner && cp $(SPICEINIT) build/$@/$$corner/ && \
+	  $(PYTHON) scripts/corner.py $$corner > build/$@/$$corner/corner.inc && \
+	  (cd build/$@/$$corner && ngspice -b $(CURDIR)/benches/$@.sp > $@.log 2>&1) || exit 1; \
+	  echo "build/$@/$$corner/$@.log"; \
 	done
 
 clean:
