@@ -1,0 +1,250 @@
+Design notes
+============
+
+These notes keep what we learned while building the first cut of every block and joining
+them into the whole converter. Figures name the command that made them. "Schematic" means
+transistors of the kit with estimated wire loads, simulated in ngspice 45 with gear
+integration, reltol of 1e-4 and the KLU solver.
+
+Floorplan and wire loads
+------------------------
+
+The core is one column of 15 comparator slices at a 24 um pitch, 360 um long, with the
+ladder stripes beside their comparators and the two 8 pF MIM capacitors over the array.
+We estimate wire capacitance at 0.1 fF/um and place it with the kit's ``cparasitic``
+(circuits/core.py writes circuits/core.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Load
+   * - VIN, CLKC, VBN, VBP, VSW
+     - along the column, 400 um
+     - 40 fF each
+   * - TOP, BOT
+     - ladder end to its MIM plate
+     - 5 fF each
+   * - tap k
+     - ladder stripe to comparator, 20 um
+     - 2 fF
+   * - T[k], TB[k]
+     - comparator to encoder, 50 um and 20 um
+     - 5 fF and 2 fF
+
+The bias generator, clock buffer and encoder sit at the ends of the column and are not
+part of the drawn core.
+
+Blocks
+------
+
+Comparator
+~~~~~~~~~~
+
+The preamplifier has NMOS and PMOS input pairs of 1 um length in parallel, bodies on
+sources, a tail current switch on VSW that hands the NMOS tail current to the PMOS pair at
+low taps, the PMOS pair folded onto the outputs, and rppd loads of 47 kohm with PMOS
+current sources on VBP beside them (case S1). ``make preamp`` gives, over 0.15 to
+1.05 V in 25 mV steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, least (at V)
+     - Gain, most
+     - Output common mode (V)
+     - Time constant, most
+     - Input capacitance, most
+     - Current, most
+   * - tt
+     - 6.65 (0.775)
+     - 9.18
+     - 0.90 to 1.01
+     - 1.30 ns
+     - 151 fF
+     - 78 uA
+   * - ss_cold
+     - 6.52 (0.70)
+     - 7.75
+     - 0.83 to 0.93
+     - 1.26 ns
+     - 139 fF
+     - 67 uA
+   * - ss_hot
+     - 4.52 (1.00)
+     - 7.05
+     - 0.81 to 0.87
+     - 1.35 ns
+     - 139 fF
+     - 74 uA
+
+The plan's targets are a gain of 7, 0.6 ns and 80 uA. The gain and the time constant miss
+at every corner, and the input capacitance is about three times what the step rows allow
+(see below). ``make regeneration`` gives a StrongARM time constant of 63 ps at ss_hot
+(34 ps at tt) and a decision 340 ps after the clock edge for 1 mV at ss_hot. The rate of
+late decisions that follows from it goes into the datasheet, which is not built yet.
+
+Bias generator
+~~~~~~~~~~~~~~
+
+IBIAS enters through a transmission gate into one weak-inversion diode. VBP is a cascoded
+copy of four times the input into eight PMOS units (40 uA), and VBN copies VBP into eight
+NMOS units. The cascode gates come from a replica of the input with a cascode diode on
+top, so every lower mirror device has the input's drain voltage while the host line sees a
+single diode. VSW is a 2 x 6 kohm divider at half of VDDA, and power-down opens every path.
+At release a window of a little over half of an 11 ns RC adds a diode nine times wider
+beside the input, fed about 90 uA through a resistor, so the host line settles about ten
+times faster until it hands over. ``make bias`` (1 pF on each line, the host line at VDDA
+when PD falls) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IBIAS, VBN, VBP, VSW within 1% after release
+     - IBIAS pin
+     - VSW
+     - Unit error at 0.3 / 0.6 V, NMOS
+     - Block current
+     - PD, pin / supply
+   * - tt
+     - 12.2, 23.5, 17.7, 13.6 ns
+     - 0.273 V
+     - 0.599 V
+     - -7.0 / +9.7%
+     - 217 uA
+     - 0.001 / 0.023 uA
+   * - ss_cold
+     - 24.0, 26.7, 24.2, 16.3 ns
+     - 0.360 V
+     - 0.538 V
+     - -23 / -7.1%
+     - 187 uA
+     - 0.0002 / 0.011 uA
+   * - ss_hot
+     - 28.6, 27.6, 26.0, 16.6 ns
+     - 0.273 V
+     - 0.539 V
+     - -12 / +2.9%
+     - 192 uA
+     - 0.004 / 0.091 uA
+   * - ff_hot
+     - 15.8, 19.8, 17.0, 11.2 ns
+     - 0.172 V
+     - 0.660 V
+     - +11 / +28%
+     - 251 uA
+     - 0.053 / 1.4 uA
+
+The unit error is the NMOS unit's own drain-voltage sensitivity at 0.5 um length, read at
+0.3 and 0.6 V against half of the pin current. The window's feed current follows VDDA
+minus the input voltage, so it is about two thirds of its value at ss_cold and 1.3 times
+at ff_hot, and the input hands over up to about 10 mV from its final level. The last part
+then settles with the input's own time constant of about 4 ns.
+
+Clock buffer and encoder
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock buffer synchronises PD with two sg13g2_dfrbp_1 on the falling edge of CLK and
+gates CLK with sg13g2_lgcp_1. CLKC is driven by inv_1, inv_4, inv_16 and three inv_16 in
+parallel, and CLKD by an inv_4. ``make clkgate`` sweeps the PD edge over +-50 ps around a
+rising CLK edge (case DR7). The encoder synthesises to 39 cells of sg13g2_stdcell
+(``make encoder``).
+
+Whole converter
+---------------
+
+The first whole-circuit results, from ``signoff sim signoff/lapseflash.toml BENCH --corner
+tt`` on the schematic:
+
+- ramp: no missing code and no backstep in either range, largest transition error
+  0.25 LSB. Most transitions sit 0.13 to 0.25 LSB high. The ramp moves 1/8 LSB a sample,
+  so every figure is quantised to 0.125 LSB.
+- power: 1.46 mW narrow (1.10 mW VDDA, 0.35 mW VDDD) and 1.45 mW wide, ladder 27.9 and
+  55.3 uA, IBIAS 9.92 uA. This run used the first-cut bias generator, which drew about
+  100 uA less than today's.
+- powerdown at ff_hot: 9.93 uA with the clock held low and 9.93 uA held high (VDDA
+  8.58 uA, VDDD 1.31 uA, IBIAS 0.043 uA).
+- step: 6.1 LSB narrow and 4.1 LSB wide. Tap 8 is 3.3 LSB off at the first judged edge,
+  and VIN itself lags by 2.2 LSB. See the step section below.
+- wake, tap 8: 41.0 ns. The code is right and lasting 28.1 ns after release, and the
+  slowest line is the tail current, whose one-cycle mean enters its 1% band at 41.0 ns.
+
+The results at every corner are in the README, from the full ``signoff run``.
+
+Step settling
+~~~~~~~~~~~~~
+
+The step rows fail for two reasons, both set by the comparator's input capacitance.
+
+- VIN drives 15 preamplifier inputs of about 120 fF (large signal) each through the
+  column's 1 kohm, a time constant of about 1.9 ns, so 3.75 ns after a full-scale step the
+  input is still 2.2 LSB short. The budget of case S2 needs under 0.7 pF in all, about
+  40 fF a comparator.
+- Every tap takes a charge kick of one sign when the preamplifiers' tails move between
+  the pairs, and the 16 kohm core string with 15 loaded taps has a slowest mode of a few
+  ns that the MIM capacitors at its ends cannot reach. Tap 8 is 3.3 LSB off at the next
+  edge against a budget of 0.3 LSB.
+
+Both need a comparator with about a third of today's input capacitance, and the second
+also a faster ladder.
+
+Design failures
+---------------
+
+- The kit's ``cparasitic``, ``rppd`` and ``cap_cmim`` are subcircuits, but instances named
+  with c or r were taken by ngspice as its own elements. Every instance now starts with x.
+- ``make`` left PDK at the shell's value, so ngspice loaded no OSDI models for the block
+  sweeps. The Makefile now sets PDK for its own recipes.
+- The wake bench's bias figure read the preamplifier's load drop at one instant, which the
+  StrongARM kicks every cycle, so the line never stayed inside a 1% band. Each line is now
+  judged by its mean over one clock period.
+- The first bias cut let the 1 pF host line dump its charge into the reference diode at
+  release, and its VSW came from 60 kohm with 0.9 pF, so the lines took 40 to 200 ns.
+  VSW is now a divider with a 3 kohm source, and the input has its own fast-charge path.
+- A plain weak-inversion input diode mirrored into devices at 0.63 V of drain gave 28 to
+  50% too much current through DIBL at 0.5 um length. The cascoded input stack brings every
+  lower device to the input's drain voltage, which left -10 to +7% at tt.
+- The pass NMOS at the IBIAS pin (8 um wide) leaked 0.18 uA at ff_hot in power-down, over
+  the 0.1 uA of the port table. A PMOS pass beside a 2 um by 0.5 um NMOS brought it to
+  0.042 uA.
+- The second comparator pass raised the gain at tt to 7.5, but at ss_hot and a 1.0 V
+  common mode the NMOS pair's drains sat only 0.11 V above its sources and the gain fell to
+  3.3, which is case S1 again. That pass was not kept.
+
+Attempts on unmet figures
+-------------------------
+
+Wake-up, 40 ns on the whole circuit (specification's wake row):
+
+1. First bias cut: an RC-timed boost of every line. Lines within 1% after 40 to 200 ns,
+   VSW slowest.
+2. A local loop holding the IBIAS pin, boost branches on every line and a stronger VSW
+   boost: VBN, VBP and VSW after 33, 12 and 146 ns at tt, 35 to 217 ns at the corners. The
+   loop had 0.6 to 9.6 dB of gain, and VSW decayed with 60 kohm and 0.9 pF.
+3. Today's cut (see Bias generator): 41.0 ns at tt on the whole circuit, lines 15 to 18 ns
+   at tt and 30 to 53 ns at the corners in the block bench. The next step is a feed current
+   for the window that does not follow VDDA, or a single-diode input with the cascode gate
+   taken from a replica, which would halve the time constant after handover.
+
+Preamplifier gain of 7, 0.6 ns and about 40 fF of input (plan targets behind the offset,
+step and 500 MS/s rows):
+
+1. First cut with resistor loads: gain 6.65 at tt and 4.5 at ss_hot, 0.85 to 1.3 ns, 81 to
+   151 fF.
+2. Four variants of a second pass. Short wide pairs gave 46 to 66 fF and 0.65 to 1.0 ns
+   but a gain of 6.4 at tt. The NMOS body on VSS lowered the gain to 5.8. A 20 um x 0.8 um
+   NMOS pair with stacked load sources gave 7.1 at tt, 5.5 at ss_hot and 81 to 110 fF. The
+   kept variant gave 7.5 at tt and 3.3 at ss_hot, 1.5 ns and 108 fF.
+3. A two-stage preamplifier, with a low-gain complementary first stage on small rppd loads
+   and an NMOS second stage, so that neither stage needs a large drop or a large
+   resistance. This attempt was started and is recorded with its result in the pending
+   list.
+
+CPU time
+--------
+
+Every bench prints the analysis time that ngspice reports after each run, and .ci/run sums
+it per bench with scripts/cpu_times.py. The table in the README comes from that print.

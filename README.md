@@ -1,0 +1,63 @@
+# lapseflash
+
+lapseflash is a 4-bit flash ADC for the column read-out of a compute-in-memory macro. It converts one column voltage per clock at 250 MS/s on IHP SG13G2 with sg13_lv devices and a single 1.2 V supply, in a wide (0.15 to 1.05 V) or a narrow (0.375 to 0.825 V) input range. It powers down between layer bursts and wakes within ten clock cycles. Every comparator has a complementary preamplifier, with NMOS and PMOS input pairs in parallel, so that taps near both rails resolve with the same circuit.
+
+```
+ VREFP --50R--+-- TGp --+                              +--------------+
+              +-- 8R ---+ TOP (8 pF MIM)               |  comparator  |x15  T[15:1]  +---------+
+                        16R ladder, taps k ------------+ preamp N||P  +------------->| bubble  | D[3:0]
+ VIN ------(1 kOhm column)-----------------------------+ StrongARM    |              | encoder +------->
+                        BOT (8 pF MIM)                 | SR latch     |              | register|
+ VREFN --50R--+-- TGn --+                              +-------+------+              +----+----+
+              +-- 8R ---+                      VBN VBP VSW     | CLKC           CLKD      |
+ IBIAS ----> bias generator (mirror bank, PD, fast charge)     +--- clock buffer: PD sync, gate, drivers
+```
+
+The design is at its first cut: every block is transistors and the whole converter converts at the typical corner, while several rows of the specification are still open (see Results and signoff/pending).
+
+## Results
+
+Figures come from the schematic (transistors of the kit with estimated wire loads). Nothing is extracted yet and the model is not built. Unless noted, each figure is the worst over the corners that the row names, from one whole `signoff run signoff/lapseflash.toml` of this revision.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | input | column voltage, driven through the column's 1 kOhm |
+| VREFP, VREFN | input | ladder ends, 1.05 V and 0.15 V through 50 Ohm |
+| NARROW | input | 1 selects 0.375 to 0.825 V, 0 selects 0.15 to 1.05 V |
+| CLK | input | conversion clock, 250 MHz, 50% duty |
+| PD | input | 1 powers the ADC down, asynchronous |
+| RST_N | input | asynchronous reset of the output register, active low |
+| IBIAS | input | 10 uA sunk from a host mirror with up to 1 pF of line, under 0.1 uA in power-down. The host's compliance must not exceed VDDA, because the pin floats up to it in power-down. |
+| D3 to D0 | output | output code, updated half a cycle after the sampling edge of CLK |
+| VDDA, VDDD | supply | 1.2 V for the analog blocks and for the logic and clock buffer |
+| VSS | ground | common ground |
+
+In the narrow range LSB is 28.125 mV and in the wide range 56.25 mV. The transition into code k lies at VL + k LSB. With CLK held low in power-down the comparators rest in reset. With CLK held high CLKC stays high and every StrongARM holds its decision.
+
+## Running it
+
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Python 3.11 with numpy and scipy, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+    make typical    # synthesises the encoder and converts the narrow-range ramp at tt
+    make check      # unit tests, then signoff run on every configuration in signoff/
+
+`make preamp`, `make regeneration`, `make bias` and `make clkgate` run the block benches at their corners and leave the logs in build/. .ci/run installs what it needs and runs `make check`, then prints the CPU time of every bench.
+
+## CPU time
+
+CPU_TABLE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | one block a file: ladder, comparator, bias, clkgate, the generated core (circuits/core.py writes core.sp) and the top level |
+| rtl/encoder.sv | bubble filter, thermometer-to-binary encoder and output register |
+| benches/ | ngspice decks of the sign-off rows and the block sweeps |
+| lapseflash/ | measurement code that the benches call, with tests in tests/ |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc/ | design review and design notes |
