@@ -156,23 +156,66 @@ rising CLK edge (case DR7). The encoder synthesises to 39 cells of sg13g2_stdcel
 Whole converter
 ---------------
 
-The first whole-circuit results, from ``signoff sim signoff/lapseflash.toml BENCH --corner
-tt`` on the schematic:
+The first whole-circuit results, from ``signoff sim signoff/lapseflash.toml BENCH`` on the
+schematic:
 
-- ramp: no missing code and no backstep in either range, largest transition error
-  0.25 LSB. Most transitions sit 0.13 to 0.25 LSB high. The ramp moves 1/8 LSB a sample,
-  so every figure is quantised to 0.125 LSB.
-- power: 1.46 mW narrow (1.10 mW VDDA, 0.35 mW VDDD) and 1.45 mW wide, ladder 27.9 and
-  55.3 uA, IBIAS 9.92 uA. This run used the first-cut bias generator, which drew about
-  100 uA less than today's.
-- powerdown at ff_hot: 9.93 uA with the clock held low and 9.93 uA held high (VDDA
-  8.58 uA, VDDD 1.31 uA, IBIAS 0.043 uA).
-- step: 6.1 LSB narrow and 4.1 LSB wide. Tap 8 is 3.3 LSB off at the first judged edge,
-  and VIN itself lags by 2.2 LSB. See the step section below.
-- wake, tap 8: 41.0 ns. The code is right and lasting 28.1 ns after release, and the
-  slowest line is the tail current, whose one-cycle mean enters its 1% band at 41.0 ns.
+- ramp at tt (first-cut bias generator): no missing code and no backstep in either range,
+  largest transition error 0.25 LSB. Most transitions sit 0.13 to 0.25 LSB high. The ramp
+  moves 1/8 LSB a sample, so every figure is quantised to 0.125 LSB.
+- power at tt (first-cut bias generator): 1.46 mW narrow (1.10 mW VDDA, 0.35 mW VDDD) and
+  1.45 mW wide, ladder 27.9 and 55.3 uA, IBIAS 9.92 uA. Today's bias generator draws about
+  30 uA more.
+- powerdown at ff_hot (bias generator of the fast-charge stack): 9.93 uA with the clock held
+  low and 9.93 uA held high (VDDA 8.58 uA, VDDD 1.31 uA, IBIAS 0.043 uA).
+- step at tt: 6.1 LSB narrow and 4.1 LSB wide. Tap 8 is 3.3 LSB off at the first judged
+  edge, and VIN itself lags by 2.2 LSB. See the step section below.
+- offset at tt and 0.2 V: sigma 5.31 mV over 30 samples.
+- wake with today's bias generator (``--corner tt,ss_cold,ss_hot,ff_hot --at
+  probe_tap=2,8,14``):
 
-The results at every corner are in the README, from the full ``signoff run``.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap 2
+     - Tap 8
+     - Tap 14
+   * - tt
+     - 30.0 ns (code 12.1)
+     - 36.2 ns (code 28.1)
+     - 44.3 ns (code 20.1)
+   * - ss_cold
+     - 45.9 ns (code 12.2)
+     - 42.6 ns (code 12.2)
+     - 48.4 ns (code 16.2)
+   * - ss_hot
+     - 45.0 ns (code 16.2)
+     - 36.2 ns (code 32.2)
+     - 59.2 ns (code 16.2)
+   * - ff_hot
+     - 32.0 ns (code 32.0)
+     - no lasting code 8
+     - 32.6 ns (code 28.0)
+
+In every run but one the bias figure is the later one, and it is set by the tail current of
+comparator 8, whose one-cycle mean must come within 1%. Its settling depends on where VIN
+sits against tap 8, which is why the taps differ. The run without power-down reads the
+ideal code at every corner and tap.
+
+The results of the whole ``signoff run`` are in the README.
+
+Comparator memory
+~~~~~~~~~~~~~~~~~
+
+At ff_hot and tap 8 the wake run reads 4, 5, 6 and then 7 for good, while the run without
+power-down, with the same input 0.25 LSB (7 mV) above tap 8 and the same bias levels to
+0.1%, reads 8. The only difference is history: in the wake run comparator 8 decided 0 for
+many cycles before. The ramp shows the same sign. Its transitions sit up to 0.25 LSB high at
+tt and 0.38 LSB high at ff_hot in the narrow range, and the ramp too comes from below. So
+the first-cut comparator favours its last decision by some mV, most at ff_hot. The offset
+bench starts every decision from the operating point and cannot see it. The cause is not
+isolated yet. The likely one is the StrongARM's kick on the preamplifier outputs, which the
+1.3 ns outputs have not settled by the next edge.
 
 Step settling
 ~~~~~~~~~~~~~
@@ -210,6 +253,10 @@ Design failures
 - The pass NMOS at the IBIAS pin (8 um wide) leaked 0.18 uA at ff_hot in power-down, over
   the 0.1 uA of the port table. A PMOS pass beside a 2 um by 0.5 um NMOS brought it to
   0.042 uA.
+- In the narrow range the tap residual after a step is mostly a shift of the whole string,
+  not a sag in its middle. Every comparator pushes about 14 fC of one sign into its tap, and
+  the end capacitors collect it and drain it only through the 8R segments. Lower
+  resistance helps, and tap decoupling does not.
 - The second comparator pass raised the gain at tt to 7.5, but at ss_hot and a 1.0 V
   common mode the NMOS pair's drains sat only 0.11 V above its sources and the gain fell to
   3.3, which is case S1 again. That pass was not kept.
@@ -224,20 +271,42 @@ Wake-up, 40 ns on the whole circuit (specification's wake row):
 2. A local loop holding the IBIAS pin, boost branches on every line and a stronger VSW
    boost: VBN, VBP and VSW after 33, 12 and 146 ns at tt, 35 to 217 ns at the corners. The
    loop had 0.6 to 9.6 dB of gain, and VSW decayed with 60 kohm and 0.9 pF.
-3. Today's cut (see Bias generator): 41.0 ns at tt on the whole circuit, lines 15 to 18 ns
-   at tt and 30 to 53 ns at the corners in the block bench. The next step is a feed current
-   for the window that does not follow VDDA, or a single-diode input with the cascode gate
-   taken from a replica, which would halve the time constant after handover.
+3. A cascoded two-diode input stack with a fast-charge window, VSW from a divider: 41.0 ns
+   at tt and tap 8 on the whole circuit, lines within 1% after 38 to 53 ns at the corners
+   in the block bench. The two-diode stack doubled the host line's time constant.
+4. Today's cut, a single input diode with the cascode gate from a replica and a shorter
+   window: 30 to 59 ns on the whole circuit (table above), lines within 1% after 12 to
+   29 ns in the block bench. What remains is the window's feed current, which follows
+   VDDA, and the comparator's own tail settling. A feed that does not follow the supply is
+   the next step, together with the comparator memory above.
+
+Step error and lag (specification's step row, project's step_lag row):
+
+1. First-cut ladder of 1 kohm units with 8 pF at each end: tap 8 is 3.3 LSB off at the first
+   judged edge in the narrow range at tt, and VIN lags 2.2 LSB (step bench).
+2. Ladder units of 500, 250 and 125 ohm with 8 pF, loaded by the first-cut comparators in an
+   earlier form of the ladder bench: tap 8 at 1.66, 0.70 and 0.49 LSB narrow. The residual stopped
+   falling because the kick of all 15 taps shifts the whole string, and that charge drains
+   from TOP and BOT only through the 8R segments. Smaller end capacitors made it worse,
+   capacitors from the references to TOP and BOT changed nothing, and 0.5 pF on every tap
+   made it worse.
+3. Units of 100 ohm, end units 50 ohm short so that each reference's own 50 ohm completes
+   them, switches of 160 um (PMOS) and 80 um (NMOS), and 40 pF at each end: at most
+   0.28 LSB on taps 1, 8, 14 and 15 at every corner, static error at most 0.18 LSB. It
+   costs 280 uA narrow and 551 uA wide at tt from the references and 0.053 mm2 of MIM, more than
+   the area over the comparator array, and it leaves the 2.2 LSB lag of VIN itself. It is
+   not adopted. A comparator with a third of today's input capacitance also kicks a third
+   as hard, which may let the ladder stay near 250 ohm units.
 
 Preamplifier gain of 7, 0.6 ns and about 40 fF of input (plan targets behind the offset,
 step and 500 MS/s rows):
 
-1. First cut with resistor loads: gain 6.65 at tt and 4.5 at ss_hot, 0.85 to 1.3 ns, 81 to
-   151 fF.
+1. First cut with resistor loads: gain 6.65 at tt and 4.5 at ss_hot, 0.85 to 1.3 ns and 81
+   to 151 fF over the common mode at tt.
 2. Four variants of a second pass. Short wide pairs gave 46 to 66 fF and 0.65 to 1.0 ns
    but a gain of 6.4 at tt. The NMOS body on VSS lowered the gain to 5.8. A 20 um x 0.8 um
    NMOS pair with stacked load sources gave 7.1 at tt, 5.5 at ss_hot and 81 to 110 fF. The
-   kept variant gave 7.5 at tt and 3.3 at ss_hot, 1.5 ns and 108 fF.
+   last variant gave 7.5 at tt but 3.3 at ss_hot, 1.5 ns and 108 fF, and was not adopted.
 3. A two-stage preamplifier, with a low-gain complementary first stage on small rppd loads
    and an NMOS second stage, so that neither stage needs a large drop or a large
    resistance. This attempt was started and is recorded with its result in the pending

@@ -32,7 +32,8 @@ the case, or the part that will bring it where that part is not built yet.
        the next edge, so the code reads 13.
      - 8 pF kit MIM on TOP and on BOT, a 0.3 LSB budget for the tap residual at the next
        edge, and the range-change settling stated in the datasheet.
-     - step bench, residual of taps 8, 14 and 15 at the first judged edge, every corner
+     - step bench, residual of taps 8, 14 and 15 at the first judged edge, every corner;
+       ``make ladder`` with the comparators as tap loads
    * - DR3
      - serious
      - At an offset sigma of 4.0 mV the 99th percentile of INL is 0.62 LSB, over 0.6 LSB.
@@ -83,7 +84,8 @@ the case, or the part that will bring it where that part is not built yet.
      - The sums of products stay as specified. The regeneration time constant is measured at
        ss_hot and the error rate goes in the datasheet, with a retiming stage above one in
        10^12 conversions.
-     - comparator regeneration figure at ss_hot in the design notes; datasheet (not built yet)
+     - ``make regeneration`` at ss_hot (63 ps, in the design notes); the error rate goes in the
+       datasheet (not built yet)
    * - DR10
      - moderate
      - Steps landing at code centres let transition errors up to 1.5 LSB pass.
