@@ -17,7 +17,7 @@ cbn vbn 0 3p
 ibp vbp 0 5u
 xbp vbp vbp vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 cbp vbp vdda 3p
-vswref vswsrc 0 0.6
+vswref vswsrc 0 {vdd/2} ; the bias divider holds VSW at half of vdda
 rsw vswsrc vsw 1k
 csw vsw 0 1p
 
@@ -37,7 +37,8 @@ xthp5 vthp5 vthp5 vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
 vcm cm 0 0.6
 vstep vinsrc cm 0 ac 1
 rvin vinsrc vin 1k
-rtap cm tap 4k
+vtapstep cm tapsrc 0 ac 0
+rtap tapsrc tap 4k
 
 * DEVICE UNDER TEST
 * The latch rests in reset with clk held low.
@@ -82,18 +83,23 @@ let m_ntail = sn - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
 let vdsat = dc1.v(vthp5) - dc1.v(xdut.switch)
 let m_ptail = vdd_now - sp - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
 let vdsat = vcm - sn - dc1.v(vthn1)
-let m_nin = dc1.v(outn) - sn - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let m_nin = dc1.v(xdut.midn) - sn - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
 let vdsat = sp - vcm - vdd_now + dc1.v(vthp1)
 let m_pin = sp - dc1.v(xdut.foldp) - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
-let vdsat = dc1.v(vthp5) - dc1.v(vbp)
-let m_load = vdd_now - dc1.v(outp) - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let second = dc1.v(xdut.second)
+let vdsat = dc1.v(vbn) - dc1.v(vthn5)
+let m_stail = second - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let vdsat = dc1.v(xdut.midn) - second - dc1.v(vthn5)
+let m_second = dc1.v(outp) - second - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let mid_cm = (dc1.v(xdut.midp) + dc1.v(xdut.midn)) / 2
 
 * TABLE
 let i_nmos_ua = i_nmos * 1e6
 let i_pmos_ua = i_pmos * 1e6
 let i_total_ua = i_total * 1e6
 set width = 200
-print vcm gain out_cm i_nmos_ua i_pmos_ua i_total_ua m_ntail m_ptail m_nin m_pin m_load
+print vcm gain out_cm mid_cm i_nmos_ua i_pmos_ua i_total_ua
+print vcm m_ntail m_ptail m_nin m_pin m_stail m_second
 
 * FIGURES
 * The minimum is taken over the taps from 0.2 to 1.0 V.
@@ -131,6 +137,7 @@ let points[3] = 0.8
 let points[4] = 1.0
 let tau_ns = vector(5)
 let cin_ff = vector(5)
+let cin_tap_ff = vector(5)
 let index = 0
 while index < 5
   let here = points[index]
@@ -142,12 +149,24 @@ while index < 5
   let tau_ns[index] = 1e9/(2*pi*f_3db)
   let cin_now = abs(imag(i(vstep))[40])/(2*pi*real(frequency[40]))*1e15
   let cin_ff[index] = cin_now
+
+  * Tap side alone
+  alter @vstep[acmag] = 0
+  alter @vtapstep[acmag] = 1
+  ac dec 40 1e6 1e8
+  let cin_now = abs(imag(i(vtapstep))[40])/(2*pi*real(frequency[40]))*1e15
+  let cin_tap_ff[index] = cin_now
+
+  alter @vstep[acmag] = 1
+  alter @vtapstep[acmag] = 0
   let index = index + 1
 end
-print points tau_ns cin_ff
+print points tau_ns cin_ff cin_tap_ff
 let tau_max = vecmax(tau_ns)
 echo "tau_max_ns = $&tau_max"
 let cin_max = vecmax(cin_ff)
 echo "cin_max_ff = $&cin_max"
+let cin_tap_max = vecmax(cin_tap_ff)
+echo "cin_tap_max_ff = $&cin_tap_max"
 .endc
 .end

@@ -13,7 +13,7 @@ cbn vbn 0 3p
 ibp vbp 0 5u
 xbp vbp vbp vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 cbp vbp vdda 3p
-vswref vswsrc 0 0.6
+vswref vswsrc 0 {vdd/2} ; the bias divider holds VSW at half of vdda
 rsw vswsrc vsw 1k
 csw vsw 0 1p
 

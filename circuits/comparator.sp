@@ -2,38 +2,60 @@
 
 * PREAMPLIFIER
 * vddtail, vddswitch and vsstail are tied to vdda and vss in the comparator. They
-* are brought out so that a testbench can read each pair current at a pin.
+* are brought out so that a testbench can read each pair current at a pin. vbp is
+* unused here and stays in the port list for the comparator.
 .subckt preamp vin tap outp outn vbn vbp vsw vdda vddtail vddswitch vss vsstail
+
+* FIRST STAGE
+* The input pairs use L below 1 um. At 1 um their gate charge put over 60 fF on vin
+* at mid-scale and slowed the first stage to 0.9 ns.
 
 * NMOS pair and tail
 * The pair and the switch share one isolated p-well tied to sn.
-XN1 outn vin sn sn sg13_lv_nmos w=10u l=1u ng=2 ; weak inversion at 15 uA, 10 um2 for matching, input load kept low
-XN2 outp tap sn sn sg13_lv_nmos w=10u l=1u ng=2 ; matches XN1
-XNT sn vbn vsstail vss sg13_lv_nmos w=6u l=0.5u ng=6 ; six VBN units, 30 uA
+XN1 midn vin sn sn sg13_lv_nmos w=6u l=0.5u ng=2 ; 3 um2, the most gate that keeps vin under 40 fF
+XN2 midp tap sn sn sg13_lv_nmos w=6u l=0.5u ng=2 ; matches XN1
+XNT sn vbn vsstail vss sg13_lv_nmos w=5u l=0.5u ng=5 ; five VBN units, 25 uA
 
 * Tail current switch
-XNS switch vsw sn sn sg13_lv_nmos w=10u l=0.5u ng=2 ; wide, so sn stays near 0.2 V when it takes the whole tail
-XPD switch switch vddswitch vddswitch sg13_lv_pmos w=10u l=0.5u ng=2 ; carries the full switched 30 uA
-XPT sp switch vddtail vddtail sg13_lv_pmos w=5u l=0.5u ng=1 ; half of XPD, the fold doubles it back
+XNS vddswitch vsw sn sn sg13_lv_nmos w=10u l=0.5u ng=2 ; wide, so sn stays near 0.2 V when it takes the whole tail
+
+* PMOS tail steering
+* A replica of the pair and switch, driven by the tap alone, sets the PMOS tail. A large
+* vin lifts sn and turns XNS off, and the PMOS side and its sinks must not follow,
+* because their bias nodes would take tens of ns to recover.
+XRN vdda tap steer steer sg13_lv_nmos w=0.15u l=0.5u ng=1 ; minimum width, its gain on the tap adds to the input capacitance
+XRS switch vsw steer steer sg13_lv_nmos w=4u l=0.5u ng=1 ; twice the XNS density, ends the PMOS tail near 0.9 V
+XRT steer vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; one VBN unit, 5 uA
+XPD switch switch vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 ; replica current, 1:5 to XPT
+XPT sp switch vddtail vddtail sg13_lv_pmos w=10u l=0.5u ng=2 ; 25 uA to the PMOS pair at the low taps
 
 * PMOS pair
-XP1 foldp vin sp sp sg13_lv_pmos w=20u l=1u ng=4 ; deep weak inversion at 7.5 uA, 20 um2 for matching
-XP2 foldn tap sp sp sg13_lv_pmos w=20u l=1u ng=4 ; matches XP1
+XP1 foldn vin sp sp sg13_lv_pmos w=12u l=0.25u ng=2 ; 3 um2, short and wide for gm at 12.5 uA
+XP2 foldp tap sp sp sg13_lv_pmos w=12u l=0.25u ng=2 ; matches XP1
 
-* Fold mirrors
-* Each output device is twice its diode, so a side carries 15 uA whichever pair conducts.
-XF1 foldp foldp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; small gate load for a fast fold pole
-XF2 outp foldp vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 1:2 from XF1
-XF3 foldn foldn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; matches XF1
-XF4 outn foldn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; matches XF2
+* Folded cascode
+* The PMOS drains are folded through common-gate devices, so no mirror sits in the
+* signal path. The sinks follow the PMOS tail, so they are off at the high taps and
+* add no drop there. The cascode gate sits one common-gate Vgs above the sink gate,
+* which holds the fold nodes near 0.3 V and the sinks saturated at every corner.
+XPB cascode switch vdda vdda sg13_lv_pmos w=1.25u l=0.5u ng=1 ; one eighth of XPT
+XCB cascode cascode sinkbias vss sg13_lv_nmos w=3u l=0.3u ng=1 ; matches XC1 at a quarter of its current
+XSB sinkbias sinkbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ; each sink carries the whole PMOS tail, so a fold node never rises
+XS1 foldn sinkbias vss vss sg13_lv_nmos w=16u l=2u ng=4 ; 32 um2 for matching, off the signal path
+XS2 foldp sinkbias vss vss sg13_lv_nmos w=16u l=2u ng=4 ; matches XS1
+XC1 midn cascode foldn vss sg13_lv_nmos w=3u l=0.3u ng=1 ; small, so the fold node stays fast
+XC2 midp cascode foldp vss sg13_lv_nmos w=3u l=0.3u ng=1 ; matches XC1
 
 * Loads
-* The PMOS sources carry 12.5 of the 15 uA, so the drains sit about 0.12 V below
-* vdda. A plain resistor load would drop 0.7 V and starve the NMOS pair at 1.0 V.
-XRP vdda outp vss rppd w=0.5u l=90u b=0 ; 47 kOhm sets the gain, narrow to keep its capacitance low
-XRN vdda outn vss rppd w=0.5u l=90u b=0 ; matches XRP
-XLP outp vbp vdda vdda sg13_lv_pmos w=5u l=0.5u ng=2 ; 2.5 VBP units
-XLN outn vbp vdda vdda sg13_lv_pmos w=5u l=0.5u ng=2 ; matches XLP
+XR1 vdda midp vss rppd w=0.5u l=30u b=0 ; 15 kOhm, 0.19 V of drop leaves the NMOS pair saturated at 1.0 V
+XR2 vdda midn vss rppd w=0.5u l=30u b=0 ; matches XR1
+
+* SECOND STAGE
+XM1 outp midn second second sg13_lv_nmos w=3u l=0.3u ng=2 ; small gate load on the first stage, short for headroom at ff_hot
+XM2 outn midp second second sg13_lv_nmos w=3u l=0.3u ng=2 ; matches XM1
+XMT second vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ; four VBN units, 20 uA
+XR3 vdda outp vss rppd w=0.5u l=55u b=0 ; 29 kOhm, gain of 3 to 4
+XR4 vdda outn vss rppd w=0.5u l=55u b=0 ; matches XR3
 .ends preamp
 
 * LATCH
