@@ -39,14 +39,29 @@ part of the drawn core.
 Blocks
 ------
 
+Ladder
+~~~~~~
+
+Sixteen rppd units of about 1 kohm (2 um by 7.5 um) form the core string, with an 8R
+segment and a transmission-gate switch at each end, 8 pF of MIM on TOP and on BOT and a
+dummy at each end. ``make ladder`` at tt, with the 15 first-cut comparators as tap loads
+and a stand-in bias, gives a static tap error of at most 0.022 LSB narrow and 0.115 LSB
+wide, 27.9 uA narrow and 55.1 uA wide from the references, and a range change that
+settles to 0.1 LSB in 138 ns towards narrow and 4.1 ns towards wide. After a full-scale
+step the worst tap is 4.0 LSB narrow and 3.1 LSB wide away from its settled level at the
+next edge, against a budget of 0.3 LSB (see Step settling).
+
 Comparator
 ~~~~~~~~~~
 
-The preamplifier has NMOS and PMOS input pairs of 1 um length in parallel, bodies on
-sources, a tail current switch on VSW that hands the NMOS tail current to the PMOS pair at
-low taps, the PMOS pair folded onto the outputs, and rppd loads of 47 kohm with PMOS
-current sources on VBP beside them (case S1). ``make preamp`` gives, over 0.15 to
-1.05 V in 25 mV steps:
+The preamplifier has two stages. The first is the complementary stage: NMOS (6 um by
+0.5 um) and PMOS (12 um by 0.25 um) pairs in parallel with their bodies on their sources,
+a tail current switch on VSW that takes the NMOS tail when the NMOS pair starves, and a
+replica driven by the tap alone that sets the PMOS tail. The PMOS drains fold through
+common-gate devices onto the same 15 kohm rppd loads, with 32 um2 sinks that stay off the
+signal path. The second stage is an NMOS pair with a 20 uA tail on 29 kohm loads, which
+drives the StrongARM. ``make preamp`` gives, over 0.15 to 1.05 V in 25 mV steps (gain,
+time constant and input capacitance over 0.2 to 1.0 V):
 
 .. list-table::
    :header-rows: 1
@@ -56,34 +71,38 @@ current sources on VBP beside them (case S1). ``make preamp`` gives, over 0.15 t
      - Gain, most
      - Output common mode (V)
      - Time constant, most
-     - Input capacitance, most
+     - Input capacitance, vin / tap
      - Current, most
    * - tt
-     - 6.65 (0.775)
-     - 9.18
-     - 0.90 to 1.01
-     - 1.30 ns
-     - 151 fF
-     - 78 uA
+     - 10.8 (0.20)
+     - 17.1
+     - 0.89 to 0.92
+     - 0.545 ns
+     - 36.8 / 38.2 fF
+     - 106 uA
    * - ss_cold
-     - 6.52 (0.70)
-     - 7.75
-     - 0.83 to 0.93
-     - 1.26 ns
-     - 139 fF
-     - 67 uA
+     - 13.1 (0.375)
+     - 17.3
+     - 0.79 to 0.83
+     - 0.597 ns
+     - 39.0 / 39.2 fF
+     - 90 uA
    * - ss_hot
-     - 4.52 (1.00)
-     - 7.05
-     - 0.81 to 0.87
-     - 1.35 ns
-     - 139 fF
-     - 74 uA
+     - 7.8 (1.00)
+     - 12.1
+     - 0.76 to 0.80
+     - 0.577 ns
+     - 37.3 / 38.2 fF
+     - 99 uA
 
-The plan's targets are a gain of 7, 0.6 ns and 80 uA. The gain and the time constant miss
-at every corner, and the input capacitance is about three times what the step rows allow
-(see below). ``make regeneration`` gives a StrongARM time constant of 63 ps at ss_hot
-(34 ps at tt) and a decision 340 ps after the clock edge for 1 mV at ss_hot. The rate of
+Two choices depart from the plan. The input pairs are shorter than 1 um, because at 1 um
+their gate charge put over 60 fF on VIN at mid-scale and slowed the first stage to 0.9 ns,
+and the step budget allows about 40 fF. The current is up to 106 uA against the plan's
+80 uA, which the 3 mW power row can carry. VBP no longer biases the preamplifier, and the
+bias generator keeps it only as the source of VBN.
+
+``make regeneration`` gives a StrongARM time constant of 67 ps at ss_hot (37 ps at tt), and
+a decision 472 ps (274 ps at tt) after the clock edge for 1 mV at the comparator input. The rate of
 late decisions that follows from it goes into the datasheet, which is not built yet.
 
 Bias generator
@@ -150,14 +169,17 @@ Clock buffer and encoder
 The clock buffer synchronises PD with two sg13g2_dfrbp_1 on the falling edge of CLK and
 gates CLK with sg13g2_lgcp_1. CLKC is driven by inv_1, inv_4, inv_16 and three inv_16 in
 parallel, and CLKD by an inv_4. ``make clkgate`` sweeps the PD edge over +-50 ps around a
-rising CLK edge (case DR7). The encoder synthesises to 39 cells of sg13g2_stdcell
+rising CLK edge (case DR7). At tt and at ss_hot no CLKC or CLKD pulse is shorter than
+1.98 ns, the edges take 67 to 80 ps at tt and 108 to 128 ps at ss_hot, the clock runs again
+10.3 ns (tt) and 10.4 ns (ss_hot) after PD falls, and the buffer draws 0.34 mW at tt with
+0.5 pF on CLKC. The encoder synthesises to 39 cells of sg13g2_stdcell
 (``make encoder``).
 
 Whole converter
 ---------------
 
-The first whole-circuit results, from ``signoff sim signoff/lapseflash.toml BENCH`` on the
-schematic:
+The first whole-circuit results, with the first-cut comparator (single-stage preamplifier
+on 47 kohm loads), from ``signoff sim signoff/lapseflash.toml BENCH`` on the schematic:
 
 - ramp at tt (first-cut bias generator): no missing code and no backstep in either range,
   largest transition error 0.25 LSB. Most transitions sit 0.13 to 0.25 LSB high. The ramp
@@ -170,7 +192,7 @@ schematic:
 - step at tt: 6.1 LSB narrow and 4.1 LSB wide. Tap 8 is 3.3 LSB off at the first judged
   edge, and VIN itself lags by 2.2 LSB. See the step section below.
 - offset at tt and 0.2 V: sigma 5.31 mV over 30 samples.
-- wake with today's bias generator (``--corner tt,ss_cold,ss_hot,ff_hot --at
+- wake with today's bias generator and the first-cut comparator (``--corner tt,ss_cold,ss_hot,ff_hot --at
   probe_tap=2,8,14``):
 
 .. list-table::
@@ -202,17 +224,34 @@ comparator 8, whose one-cycle mean must come within 1%. Its settling depends on 
 sits against tap 8, which is why the taps differ. The run without power-down reads the
 ideal code at every corner and tap.
 
-The results of the whole ``signoff run`` are in the README.
+With today's two-stage comparator the whole ``signoff run`` (results in the README) meets
+the ramp, step, lag, offset and power rows at every corner. The ramp's transitions now sit
+within 0.127 LSB of ideal, the quantisation of the ramp, and the memory described below is
+no longer visible there. Two rows moved the wrong way:
+
+- wake: the code is right and lasting 12 to 24 ns after release, and IBIAS, VBN and VBP are
+  within 1% after 12 to 30 ns, but the tail current of comparator 8 takes 42 to 58 ns and
+  at ss_hot is still 1 to 2.3% off at the end of the record. The preamplifier's fold-sink
+  bias (a 2 um by 2 um diode fed 3 uA, with 64 um2 of sink gates on it) charges from zero
+  after release, and the first-stage common mode, and with it the second-stage tail,
+  follows it.
+- power-down: 21.5 uA at ff_hot against 20 uA. The same node decays after PD only through
+  the diode's own subthreshold current. At the end of the 200 ns transient it still sits
+  at 78 mV in comparator 8, and the 15 kohm first-stage loads each carry about 0.4 uA
+  into the sinks.
+
+Both need the same fix, a power-down pull-down on the fold-sink bias with a faster charge
+at release.
 
 Comparator memory
 ~~~~~~~~~~~~~~~~~
 
-At ff_hot and tap 8 the wake run reads 4, 5, 6 and then 7 for good, while the run without
+With the first-cut comparator, at ff_hot and tap 8 the wake run reads 4, 5, 6 and then 7 for good, while the run without
 power-down, with the same input 0.25 LSB (7 mV) above tap 8 and the same bias levels to
 0.1%, reads 8. The only difference is history: in the wake run comparator 8 decided 0 for
 many cycles before. The ramp shows the same sign. Its transitions sit up to 0.25 LSB high at
 tt and 0.38 LSB high at ff_hot in the narrow range, and the ramp too comes from below. So
-the first-cut comparator favours its last decision by some mV, most at ff_hot. The offset
+that comparator favoured its last decision by some mV, most at ff_hot. The offset
 bench starts every decision from the operating point and cannot see it. The cause is not
 isolated yet. The likely one is the StrongARM's kick on the preamplifier outputs, which the
 1.3 ns outputs have not settled by the next edge.
@@ -220,7 +259,8 @@ isolated yet. The likely one is the StrongARM's kick on the preamplifier outputs
 Step settling
 ~~~~~~~~~~~~~
 
-The step rows fail for two reasons, both set by the comparator's input capacitance.
+With the first-cut comparator the step rows failed for two reasons, both set by the
+comparator's input capacitance.
 
 - VIN drives 15 preamplifier inputs of about 120 fF (large signal) each through the
   column's 1 kohm, a time constant of about 1.9 ns, so 3.75 ns after a full-scale step the
@@ -231,8 +271,8 @@ The step rows fail for two reasons, both set by the comparator's input capacitan
   ns that the MIM capacitors at its ends cannot reach. Tap 8 is 3.3 LSB off at the next
   edge against a budget of 0.3 LSB.
 
-Both need a comparator with about a third of today's input capacitance, and the second
-also a faster ladder.
+Both needed a comparator with about a third of that input capacitance, which today's
+two-stage preamplifier has (39 fF at most), and the second may also need a faster ladder.
 
 Design failures
 ---------------
@@ -257,6 +297,18 @@ Design failures
   not a sag in its middle. Every comparator pushes about 14 fC of one sign into its tap, and
   the end capacitors collect it and drain it only through the 8R segments. Lower
   resistance helps, and tap decoupling does not.
+- A first stage on 1 um input pairs with loads dropping only 0.12 V gave a gain of about
+  1.9 a stage, because gm/I is only about 15/V there, and put 63 to 67 fF on VIN. Shorter
+  pairs (0.5 um NMOS, 0.25 um PMOS) and drops of 0.19 V and 0.3 V fixed both.
+- Fold mirrors gave 6.9 mV of offset at 0.2 V, and larger mirrors slow the fold pole in
+  proportion. A folded cascode with 32 um2 sinks off the signal path replaced them.
+- With the sinks following the switch current, a full-scale input left the fold bias tens
+  of ns from its level, and the next decision at the 0.2 V tap was wrong. The first-cut
+  comparator failed the same case with an 11 mV residual. The tap-driven replica now sets
+  the PMOS tail, and each sink carries the whole tail.
+- With the common-gate devices biased from VSW the fold nodes sat at 0.09 to 0.15 V and the
+  sinks left saturation at ss. A stacked diode now sets the cascode gate one Vgs above the
+  sink gate.
 - The second comparator pass raised the gain at tt to 7.5, but at ss_hot and a 1.0 V
   common mode the NMOS pair's drains sat only 0.11 V above its sources and the gain fell to
   3.3, which is case S1 again. That pass was not kept.
@@ -307,10 +359,11 @@ step and 500 MS/s rows):
    but a gain of 6.4 at tt. The NMOS body on VSS lowered the gain to 5.8. A 20 um x 0.8 um
    NMOS pair with stacked load sources gave 7.1 at tt, 5.5 at ss_hot and 81 to 110 fF. The
    last variant gave 7.5 at tt but 3.3 at ss_hot, 1.5 ns and 108 fF, and was not adopted.
-3. A two-stage preamplifier, with a low-gain complementary first stage on small rppd loads
-   and an NMOS second stage, so that neither stage needs a large drop or a large
-   resistance. This attempt was started and is recorded with its result in the pending
-   list.
+3. Today's two-stage preamplifier (see Comparator): gain at least 7.8, at most 0.60 ns and
+   39 fF at tt, ss_cold and ss_hot, at up to 106 uA. In the block's own offset deck, with a
+   stand-in bias and 30 seeds, sigma was 2.67, 1.82 and 3.40 mV at 0.2, 0.6 and 1.0 V at tt,
+   and 2.69 and 3.67 mV at 0.2 and 1.0 V at ss_hot. The 1.0 V figures miss the 3.2 mV
+   target of the INL row, because the NMOS pair is held to 3 um2 by the input capacitance.
 
 CPU time
 --------
