@@ -49,7 +49,13 @@ and a stand-in bias, gives a static tap error of at most 0.022 LSB narrow and 0.
 wide, 27.9 uA narrow and 55.1 uA wide from the references, and a range change that
 settles to 0.1 LSB in 138 ns towards narrow and 4.1 ns towards wide. After a full-scale
 step the worst tap is 4.0 LSB narrow and 3.1 LSB wide away from its settled level at the
-next edge, against a budget of 0.3 LSB (see Step settling).
+next edge, against a budget of 0.3 LSB (see Step settling). With today's two-stage
+comparators as the loads the same bench gives 0.49 LSB narrow and 0.24 LSB wide, over the
+0.3 LSB budget. The whole-circuit step bench takes the residual against the tap's level two
+cycles later, at the end of the hold, and reads at most 0.34 LSB (tap 8, ss_hot, narrow).
+The narrow string's common shift drains only slowly through the 8R segments, so that
+reference is not yet settled and the ladder bench's figure is the truer one. Every code of
+the step rows is right at every corner all the same.
 
 Comparator
 ~~~~~~~~~~
@@ -246,8 +252,8 @@ at release.
 Comparator memory
 ~~~~~~~~~~~~~~~~~
 
-With the first-cut comparator, at ff_hot and tap 8 the wake run reads 4, 5, 6 and then 7 for good, while the run without
-power-down, with the same input 0.25 LSB (7 mV) above tap 8 and the same bias levels to
+With the first-cut comparator, at ff_hot and tap 8 the wake run read 4, 5, 6 and then 7
+for good, while the run without power-down, with the same input 0.25 LSB (7 mV) above tap 8 and the same bias levels to
 0.1%, reads 8. The only difference is history: in the wake run comparator 8 decided 0 for
 many cycles before. The ramp shows the same sign. Its transitions sit up to 0.25 LSB high at
 tt and 0.38 LSB high at ff_hot in the narrow range, and the ramp too comes from below. So

@@ -21,9 +21,10 @@ the case, or the part that will bring it where that part is not built yet.
      - At ss_cold the first operating points put Vgs_n + Vgs_p at 1.1 to 1.2 V, above the
        1.08 V supply, so neither tail had headroom at mid-scale taps and the gain fell to
        about 1. With one pair conducting, the output common mode also moved by 0.2 to 0.33 V.
-     - Input devices of L of 1 um or more in weak inversion with their bodies on their
-       sources, a tail current switch that keeps the summed pair current constant, rppd
-       loads and a gain of at least 7 at every tap.
+     - Input devices in weak inversion with their bodies on their sources, a tail current
+       switch, rppd loads and a gain of at least 7 at every tap. The plan's 1 um inputs
+       were later shortened to 0.5 um (NMOS) and 0.25 um (PMOS) for the input capacitance
+       of case S2, and ss_cold still gives a gain of 13.
      - ``make preamp`` at tt, ss_cold and ss_hot; offset row at 0.6 V and ss_cold
    * - DR2
      - serious
@@ -102,8 +103,10 @@ the case, or the part that will bring it where that part is not built yet.
      - At ss_hot, 1.08 V and a common mode of 1.0 V only the NMOS pair conducts. A gain of 7
        from resistor loads needs about 0.28 V across them, which puts the drains near the
        NMOS sources, so Vds collapses and the gain falls to about 1.
-     - PMOS current sources on VBP in parallel with the rppd loads carry part of the pair
-       current, so the drains stay close to VDDA while the load resistance sets the gain.
+     - Two stages. The complementary first stage drops only 0.19 V across its 15 kohm
+       loads, which leaves the NMOS pair saturated at 1.0 V and ss_hot, and an NMOS second
+       stage supplies the rest of the gain (7.8 at least at ss_hot). PMOS current sources
+       beside larger loads were tried first and still fell to a gain of 3.3 there.
      - ``make preamp`` at ss_hot; offset row at 1.0 V and ss_hot
    * - S2
      - serious
