@@ -24,14 +24,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 typical: all
-	$(SIGNOFF) sim signoff/lapseflash.toml ramp --corner tt
+	$(SIGNOFF) sim signoff/lapseflash.toml ramp --corner tt --at narrow=1 --at fclk_mhz=250
 
 signoff: all
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: all
-	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+check: test signoff
 
 # BLOCK SWEEPS OUTSIDE SIGN-OFF
 # Each runs one block bench at its corners and leaves the log in build/BENCH/CORNER.

@@ -315,6 +315,12 @@ Design failures
 - With the common-gate devices biased from VSW the fold nodes sat at 0.09 to 0.15 V and the
   sinks left saturation at ss. A stacked diode now sets the cascode gate one Vgs above the
   sink gate.
+- The two-stage preamplifier's fold-sink bias (a 2 um by 2 um diode fed about 3 uA, with
+  64 um2 of sink gates on it) has no path of its own in power-down. It charges from zero
+  at release and decays only by subthreshold current after PD, which made the wake row
+  slower (42 to 58 ns) and put the power-down current at 21.5 uA. The planned fix is a
+  power-down pull-down on that node with a faster charge at release. It is not built yet,
+  and both rows are on the pending list.
 - The second comparator pass raised the gain at tt to 7.5, but at ss_hot and a 1.0 V
   common mode the NMOS pair's drains sat only 0.11 V above its sources and the gain fell to
   3.3, which is case S1 again. That pass was not kept.

@@ -19,27 +19,27 @@ The design is at its first cut: every block is transistors and the whole convert
 
 Figures come from the schematic (transistors of the kit with estimated wire loads). Nothing is extracted yet and the model is not built. Unless noted, each figure is the worst over the corners that the row names, from one whole `signoff run signoff/lapseflash.toml` of this revision.
 
-| Row | Limit | Value | Where (worst) | Source | Status |
-|---|---|---|---|---|---|
-| codes missing on the ramp, tt | 0 | 0 | both ranges | schematic | met |
-| code steps against the ramp, tt | 0 | 0 | both ranges | schematic | met |
-| transition error on the ramp, 250 MS/s | 1 LSB | 0.127 LSB | ff_hot, wide | schematic | met |
-| code error after full-scale steps | 1 LSB | 0.1 LSB | every corner | schematic | met |
-| input and ladder lag after a step (project row) | 0.68 LSB | 0.278 LSB | ss_hot, narrow | schematic | met |
-| comparator offset sigma, 30 samples | 4 mV | 3.74 mV | ff_hot, 0.2 V | schematic | met |
-| supply power, 250 MS/s, tt | 3 mW | 2.72 mW | narrow | schematic | met |
-| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | schematic | reported |
-| power-down current, ff_hot | 20 uA | 21.5 uA | clock held low or high | schematic | missed, pending |
-| wake-up to the first correct code | 40 ns | 42 to 58 ns, no value at ss_hot | every corner | schematic | missed, pending |
-| code without power-down against ideal (project row) | 1 LSB | 0 LSB where measured | no value at ss_hot | schematic | pending with wake |
-| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.128 LSB | both ranges | schematic | met |
-| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | schematic | met |
-| DNL and INL, narrow range | 0.75 and 0.6 LSB | | | model | not built |
-| model against transistors | 0.25 LSB | | | model | not built |
-| SNDR near Nyquist (stretch) | 23 dB | | | model | not built |
-| encoder testbench, reset test, routed slack and violations | 0 | | | logic | not built |
+| Row | Limit | Value | Where (worst) | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| codes missing on the ramp, tt | 0 | 0 | both ranges | schematic | met | CI e291d8d |
+| code steps against the ramp, tt | 0 | 0 | both ranges | schematic | met | CI e291d8d |
+| transition error on the ramp, 250 MS/s | 1 LSB | 0.127 LSB | ff_hot | schematic | met | CI e291d8d |
+| code error after full-scale steps | 1 LSB | 0.1 LSB | every corner | schematic | met | CI e291d8d |
+| input and ladder lag after a step (project row) | 0.68 LSB | 0.278 LSB | ss_hot, narrow | schematic | met | CI e291d8d |
+| comparator offset sigma, 30 samples | 4 mV | 3.74 mV | ff_hot, 0.2 V | schematic | met | CI e291d8d |
+| supply power, 250 MS/s, tt | 3 mW | 2.72 mW | narrow | schematic | met | CI e291d8d |
+| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | schematic | reported | CI e291d8d |
+| power-down current, ff_hot | 20 uA | 21.5 uA | clock held low or high | schematic | missed, pending | CI e291d8d |
+| wake-up to the first correct code | 40 ns | 42 to 58 ns, no value at ss_hot | every corner | schematic | missed, pending | CI e291d8d |
+| code without power-down against ideal (project row) | 1 LSB | 0 LSB where measured | no value at ss_hot | schematic | pending with wake | CI e291d8d |
+| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.128 LSB | both ranges | schematic | met | CI e291d8d |
+| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | schematic | met | CI e291d8d |
+| DNL and INL, narrow range | 0.75 and 0.6 LSB | | | model | not built | none |
+| model against transistors | 0.25 LSB | | | model | not built | none |
+| SNDR near Nyquist (stretch) | 23 dB | | | model | not built | none |
+| encoder testbench, reset test, routed slack and violations | 0 | | | logic | not built | none |
 
-The values come from `signoff run signoff/lapseflash.toml` on the circuits of this revision (the run that preceded the pending list, whose figures .ci/run repeats with the same seeds). The wake-up code itself is right and lasting 12 to 24 ns after release at every corner. The wake figure is set by the tail current of comparator 8, whose fold-sink bias charges slowly after release. The same node decays slowly after PD and keeps the power-down current over its limit at the end of the 200 ns power-down transient. The design notes (doc/design_notes.rst) give the block results, the failures met on the way and the attempts on every missed row.
+"CI e291d8d" is the `signoff run signoff/lapseflash.toml` that .ci/run made on a fresh clone of commit e291d8d, whose circuits and benches are those of this revision. A run made just before it on the same circuits gave the same figures with the same seeds. The wake-up code itself is right and lasting 12 to 24 ns after release at every corner. The wake figure is set by the tail current of comparator 8, whose fold-sink bias charges slowly after release. The same node decays slowly after PD and keeps the power-down current over its limit at the end of the 200 ns power-down transient. The design notes (doc/design_notes.rst) give the block results, the failures met on the way and the attempts on every missed row.
 
 ## Ports
 
@@ -69,17 +69,17 @@ The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Pyt
 
 ## CPU time
 
-ngspice analysis time of one whole run on 8 cores, summed per bench as .ci/run prints it (the same `signoff run`, 52 minutes of wall time). CI is over its 30-minute aim, mostly because of the 360 offset runs and the ten whole-circuit ramps.
+ngspice analysis time of the run "CI e291d8d" on 8 cores (56 minutes of wall time), summed per bench as .ci/run prints it. CI is over its 30-minute aim, mostly because of the 360 offset runs and the ten whole-circuit ramps.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| ramp | 10 | 9931 s |
-| offset | 360 | 6997 s |
-| wake | 12 | 4574 s |
-| step | 8 | 2368 s |
-| power | 2 | 1144 s |
-| powerdown | 2 | 200 s |
-| total | 394 | 25214 s |
+| ramp | 10 | 8907 s |
+| offset | 360 | 6549 s |
+| wake | 12 | 4104 s |
+| step | 8 | 2215 s |
+| power | 2 | 1048 s |
+| powerdown | 2 | 186 s |
+| total | 394 | 23009 s |
 
 ## Files
 
