@@ -38,3 +38,10 @@ xcw_d0 d0 0 cparasitic c=10f
 xcw_d1 d1 0 cparasitic c=10f
 xcw_d2 d2 0 cparasitic c=10f
 xcw_d3 d3 0 cparasitic c=10f
+
+* LATCH STATES AT THE OPERATING POINT
+* With CLKC low every StrongARM rests in reset and holds both SR inputs high, so the SR
+* latches would sit at their metastable point. They start with T low.
+.ic v(xdut.t1)=0 v(xdut.t2)=0 v(xdut.t3)=0 v(xdut.t4)=0 v(xdut.t5)=0 v(xdut.t6)=0 v(xdut.t7)=0 v(xdut.t8)=0 v(xdut.t9)=0 v(xdut.t10)=0 v(xdut.t11)=0 v(xdut.t12)=0 v(xdut.t13)=0 v(xdut.t14)=0 v(xdut.t15)=0
+.ic v(xdut.xcore.tb1)={vdd} v(xdut.xcore.tb2)={vdd} v(xdut.xcore.tb3)={vdd} v(xdut.xcore.tb4)={vdd} v(xdut.xcore.tb5)={vdd} v(xdut.xcore.tb6)={vdd} v(xdut.xcore.tb7)={vdd} v(xdut.xcore.tb8)={vdd}
+.ic v(xdut.xcore.tb9)={vdd} v(xdut.xcore.tb10)={vdd} v(xdut.xcore.tb11)={vdd} v(xdut.xcore.tb12)={vdd} v(xdut.xcore.tb13)={vdd} v(xdut.xcore.tb14)={vdd} v(xdut.xcore.tb15)={vdd}

@@ -3,25 +3,28 @@ lapseflash wake-up from power-down, narrow range
 .include harness.inc
 
 * TIMING
-* PD is held long enough for the host line to float up to its compliance, VIN moves
-* during PD from 3 LSB below the probed tap to 0.25 LSB above it, and PD is released
-* just after a falling CLK edge. The second run never asserts PD and gives the
-* reference code and bias levels.
+* With pd_pulse = 0 the run starts from the operating point with PD asserted, the
+* idle state after a long gap between bursts. Otherwise the converter runs, PD is
+* asserted for pd_pulse ns and released. VIN moves during PD from 3 LSB below the
+* probed tap to 0.25 LSB above it, and PD is released just after a falling CLK edge.
+* The second run never asserts PD and gives the reference code and bias levels.
 .param narrow = 1
 .param tap = {probe_tap}
+.param pulse_ns = 0
 .param period = 4n
 .param lsb = 0.028125
 .param vlow = 0.375
 .param vin_final = {vlow + (tap + 0.25)*lsb}
 .param vin_start = {vlow + (tap - 3)*lsb}
 .param pd_enable = 1
-.param pd_on = 20.3n
-.param move = 60n
-.param release = {35*period + 150p}
-.csparam release_time = {35*period + 150p}
+.param release = {pulse_ns > 0 ? 9*period + 150p : 5*period + 150p}
+.param pd_on = {pulse_ns > 0 ? release - pulse_ns*1n : 0}
+.param move = {pulse_ns > 0 ? pd_on + 0.4*pulse_ns*1n : release - 2*period}
+.param pd_start = {pulse_ns > 0 ? 0 : pd_enable*vdd}
+.csparam release_time = {pulse_ns > 0 ? 9*period + 150p : 5*period + 150p}
 .csparam vin_reference = {vlow + (tap + 0.25)*lsb}
 vin vin_source 0 pwl(0 {vin_start} {move} {vin_start} {move + 100p} {vin_final})
-vpd pd_source 0 pwl(0 0 {pd_on} 0 {pd_on + 100p} {pd_enable*vdd} {release} {pd_enable*vdd} {release + 100p} 0)
+vpd pd_source 0 pwl(0 {pd_start} {pd_on} {pd_start} {pd_on + 100p} {pd_enable*vdd} {release} {pd_enable*vdd} {release + 100p} 0)
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
@@ -44,9 +47,10 @@ meas tran ibias_release_v find v(ibias) at=$&release_time
 wrdata wake.dat v(pd) clkd v(d0) v(d1) v(d2) v(d3) ibias vbn_gs vbp_gs tail_drop v(narrow) v(vin_source)
 
 alterparam pd_enable = 0
+alterparam pulse_ns = 0
 alterparam vin_start = $&vin_reference
 reset
-tran 20p 60n
+tran 20p 40n
 rusage time
 let clkd = v(xdut.clkd)
 let ibias = v(ibias)

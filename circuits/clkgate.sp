@@ -4,10 +4,12 @@
 
 * PD SYNCHRONISER
 * The flops run on the falling edge of CLK, so the gate enable moves while CLK is low and the
-* latch clock gate below never cuts a high phase short.
+* latch clock gate below never cuts a high phase short. They carry the inverse of PD, so
+* their reset state is the powered-down one and RST_N alone stops the clock.
 xclkn clkn clk vddd vss sg13g2_inv_1
-xsync1 pdm pdm_n clkn pd rst_n vddd vss sg13g2_dfrbp_1
-xsync2 pds enable clkn pdm rst_n vddd vss sg13g2_dfrbp_1
+xpdn run pd vddd vss sg13g2_inv_1
+xsync1 runm runm_n clkn run rst_n vddd vss sg13g2_dfrbp_1
+xsync2 enable enable_n clkn runm rst_n vddd vss sg13g2_dfrbp_1
 
 * CLOCK GATE
 xgate gclk clk enable vddd vss sg13g2_lgcp_1
@@ -22,6 +24,6 @@ xc4b clkc clkcn vddd vss sg13g2_inv_16
 xc4c clkc clkcn vddd vss sg13g2_inv_16
 
 * CLKD DRIVER
-xd1 clkd gclkb vddd vss sg13g2_inv_4        ; four register clock pins and 20 fF of wire
+xd1 clkd gclkb vddd vss sg13g2_inv_4        ; nineteen register clock pins and 40 fF of wire
 
 .ends

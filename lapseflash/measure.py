@@ -46,12 +46,17 @@ def check_range(narrow_pin, vdd, expected):
         raise RecordError(f"record is of narrow = {found}, figures asked for narrow = {expected}")
 
 
-def conversions(time, clk, vin, bits, rst_n, vdd, settle_cycles=2):
+LATENCY_CYCLES = 2
+
+
+def conversions(time, clk, vin, bits, rst_n, vdd, settle_cycles=3):
     """Input at each sampling edge and the code that the ADC gives for it.
 
-    Sampling edges are the rising CLK edges at the bench source. The register
-    updates half a cycle after the edge, so the code of edge n is read just
-    before edge n + 1. Edges within settle_cycles of the reset release are dropped.
+    Sampling edges are the rising CLK edges at the bench source. The thermometer
+    is registered half a cycle after the edge and the output register one cycle
+    later, so the code of edge n is read just before edge n + LATENCY_CYCLES.
+    Edges within settle_cycles of the reset release are dropped, because the PD
+    synchroniser holds the clock for two cycles after it.
     """
     edges = crossings(time, clk, vdd / 2)
     if len(edges) < 3:
@@ -60,12 +65,12 @@ def conversions(time, clk, vin, bits, rst_n, vdd, settle_cycles=2):
     released = np.interp(edges - settle_cycles * period, time, rst_n) > vdd / 2
     reset_high = np.interp(edges, time, rst_n) > vdd / 2
     keep = released & reset_high
-    keep[-1] = False
+    keep[-LATENCY_CYCLES:] = False
     index = np.nonzero(keep)[0]
     if len(index) == 0:
         raise RecordError("no sampling edge after the reset release")
     sample_times = edges[index]
-    read_times = edges[index + 1] - 0.05 * period
+    read_times = edges[index + LATENCY_CYCLES] - 0.05 * period
     return sample_times, np.interp(sample_times, time, vin), read_codes(time, bits, read_times, vdd)
 
 

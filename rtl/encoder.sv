@@ -1,4 +1,4 @@
-// Thermometer-to-binary encoder with majority bubble filter and output register.
+// Thermometer register, majority bubble filter, thermometer-to-binary encoder and output register.
 
 module encoder (
   input  logic [15:1] T,
@@ -7,12 +7,21 @@ module encoder (
   output logic [3:0]  D
 );
 
+  logic [15:1] thermometer;
   logic [16:0] padded;
   logic [15:1] filtered;
   logic [3:0]  code;
 
+  // THERMOMETER REGISTER
+  // A late comparator then costs one LSB at most, because every sum of
+  // products below sees the same registered value of it.
+  always_ff @(posedge CLKD or negedge RST_N) begin
+    if (!RST_N) thermometer <= '0;
+    else        thermometer <= T;
+  end
+
   // BUBBLE FILTER
-  assign padded = {1'b0, T, 1'b1};
+  assign padded = {1'b0, thermometer, 1'b1};
 
   always_comb begin
     for (int k = 1; k <= 15; k++) begin

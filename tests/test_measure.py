@@ -95,14 +95,14 @@ def test_falling_ramp_is_refused():
 
 # SAMPLING
 
-def clocked_adc(narrow, vin_of_time, period=4e-9, cycles=40, delay=0.5e-9):
-    """Waveforms of an ideal ADC: CLK at the source, D updated half a cycle plus delay after each edge."""
+def clocked_adc(narrow, vin_of_time, period=4e-9, cycles=40, delay=0.5e-9, lag_cycles=1.5):
+    """Waveforms of an ideal ADC: CLK at the source, D updated one and a half cycles plus delay after each edge."""
     time = np.arange(0, cycles * period, period / 200)
     phase = np.mod(time, period) / period
     clk = np.where(phase < 0.5, VDD, 0.0)
     edges = np.arange(cycles) * period
     codes = transfer.ideal_code(vin_of_time(edges), narrow)
-    updates = edges + period / 2 + delay
+    updates = edges + lag_cycles * period + delay
     code_now = np.zeros(len(time), dtype=int)
     for update, code in zip(updates, codes):
         code_now[time >= update] = code
@@ -121,6 +121,17 @@ def test_code_of_each_edge_is_read_from_its_own_edge():
     assert np.allclose(sample_times, edges[first:first + len(sample_times)], atol=3e-11)
     assert np.array_equal(read, codes[first:first + len(read)])
     assert np.allclose(sampled, vin_of_time(sample_times))
+
+
+def test_code_of_a_one_cycle_shorter_pipeline_is_not_taken_for_its_own_edge():
+    def vin_of_time(t):
+        return 0.375 + 0.45 * t / 160e-9
+
+    time, clk, vin, bits, rst_n, edges, codes = clocked_adc(1, vin_of_time, lag_cycles=0.5)
+    sample_times, _, read = measure.conversions(time, clk, vin, bits, rst_n, VDD)
+    first = int(np.argmin(np.abs(edges - sample_times[0])))
+    assert not np.array_equal(read, codes[first:first + len(read)])
+    assert np.array_equal(read, codes[first + 1:first + 1 + len(read)])
 
 
 def test_falling_edges_are_not_sampling_edges():
