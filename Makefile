@@ -31,6 +31,10 @@ signoff: all
 
 check: test signoff
 
+# LAYOUT RULES
+rules:
+	$(PYTHON) scripts/layout_rules.py build/layout/core.gds
+
 # BLOCK SWEEPS OUTSIDE SIGN-OFF
 # Each runs one block bench at its corners and leaves the log in build/BENCH/CORNER.
 preamp_CORNERS := tt ss_cold ss_hot
@@ -39,7 +43,7 @@ bias_CORNERS := tt ss_cold ss_hot ff_hot
 clkgate_CORNERS := tt ss_hot
 ladder_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEPS := preamp regeneration bias clkgate ladder
-.PHONY: all encoder test typical signoff check clean $(SWEEPS)
+.PHONY: all encoder test typical signoff check rules clean $(SWEEPS)
 
 $(SWEEPS):
 	@for corner in $($@_CORNERS); do \
