@@ -5,8 +5,9 @@
 * PD SYNCHRONISER
 * The flops run on the falling edge of CLK, so the gate enable moves while CLK is low and the
 * latch clock gate below never cuts a high phase short. They carry the inverse of PD, so
-* their reset state is the powered-down one and RST_N alone stops the clock.
-xclkn clkn clk vddd vss sg13g2_inv_1
+* their reset state is the powered-down one and RST_N alone stops the clock. RST_N also
+* holds their clock, so that a clock left running in reset draws almost nothing.
+xclkn clkn clk rst_n vddd vss sg13g2_nand2_1
 xpdn run pd vddd vss sg13g2_inv_1
 xsync1 runm runm_n clkn run rst_n vddd vss sg13g2_dfrbp_1
 xsync2 enable enable_n clkn runm rst_n vddd vss sg13g2_dfrbp_1

@@ -110,6 +110,51 @@ def ramp_figures(vin, codes, narrow):
     }
 
 
+# MEMORY
+
+def memory_figures(vin, codes, narrow):
+    """Shift of each transition between a rising and a falling pass of the input.
+
+    The record rises to one peak and falls back. A transition is taken midway
+    between the two samples around it on each pass, and its memory is half of
+    the rising point less the falling point, positive where a comparator
+    favours its last decision. Transitions crossed on only one pass are refused.
+    """
+    if len(vin) < 5:
+        raise RecordError("memory record has fewer than five samples")
+    peak = int(np.argmax(vin))
+    rising, falling = slice(0, peak + 1), slice(peak, len(vin))
+    if peak < 2 or peak > len(vin) - 3:
+        raise RecordError("memory record does not rise and then fall")
+    if np.any(np.diff(vin[rising]) <= 0) or np.any(np.diff(vin[falling]) >= 0):
+        raise RecordError("memory record is not one rise and one fall")
+    if np.any(codes < 0):
+        raise RecordError("undecided code in the memory record")
+
+    up_vin, up_codes = vin[rising], codes[rising]
+    down_vin, down_codes = vin[falling], codes[falling]
+    low = max(up_codes[0], down_codes[-1]) + 1
+    high = min(up_codes.max(), down_codes.max())
+    if high < low:
+        raise RecordError("no transition is crossed on both passes")
+
+    shifts = {}
+    for code in range(low, high + 1):
+        first_up = int(np.nonzero(up_codes >= code)[0][0])
+        first_down = int(np.nonzero(down_codes < code)[0][0])
+        up = 0.5 * (up_vin[first_up - 1] + up_vin[first_up])
+        down = 0.5 * (down_vin[first_down - 1] + down_vin[first_down])
+        shifts[code] = 0.5 * (up - down)
+    worst = max(shifts, key=lambda code: abs(shifts[code]))
+    return {
+        "memory_mv": 1000 * shifts[worst],
+        "memory_mean_mv": 1000 * float(np.mean(list(shifts.values()))),
+        "memory_transition": worst,
+        "memory_transitions": len(shifts),
+        "resolution_mv": 1000 * float(np.median(np.abs(np.diff(vin)))) / 2,
+    }
+
+
 # STEP
 
 def step_figures(sample_times, vin, codes, narrow, time=None, taps=None, vin_pin=None):

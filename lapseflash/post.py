@@ -49,6 +49,18 @@ def ramp(folder, vdd):
     return figures
 
 
+def memory(folder, vdd):
+    narrow = environment("SIGNOFF_NARROW", int)
+    _, (_, vin, codes) = converted(folder, "memory.dat", vdd, narrow)
+
+    # samples on the flat start are not part of the two passes
+    moving = np.nonzero(np.abs(np.diff(vin)) > 1e-7)[0]
+    if len(moving) == 0:
+        raise RecordError("memory input never moves")
+    keep = slice(moving[0], moving[-1] + 2)
+    return measure.memory_figures(vin[keep], codes[keep], narrow)
+
+
 STEP_TAPS = {1: "v(xdut.xcore.tap1)", 8: "v(xdut.xcore.tap8)", 14: "v(xdut.xcore.tap14)", 15: "v(xdut.xcore.tap15)"}
 
 
@@ -75,7 +87,7 @@ def wake(folder, vdd):
     return measure.wake_figures(runs[0], runs[1], vdd, 1, vin_final, WAKE_BIAS)
 
 
-BENCHES = {"ramp": ramp, "step": step, "wake": wake}
+BENCHES = {"ramp": ramp, "step": step, "wake": wake, "memory": memory}
 
 
 def main(argv):

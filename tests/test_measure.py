@@ -298,3 +298,51 @@ def test_swapped_range_pin_fails():
     with pytest.raises(RecordError):
         measure.check_range(np.zeros(10), VDD, 1)
     measure.check_range(np.zeros(10), VDD, 0)
+
+
+# MEMORY
+
+def two_passes(narrow, up_shifts, down_shifts, samples_per_lsb=20):
+    """Rising then falling input over taps 7 to 9, with transitions moved on each pass."""
+    step = transfer.lsb(narrow)
+    low, _ = transfer.span(narrow)
+    rise = low + step * np.arange(6.7, 9.3, 1 / samples_per_lsb) + step / 1000
+    fall = rise[::-1][1:] - step / 500
+    return np.concatenate([rise, fall]), np.concatenate(
+        [shifted_codes(rise, narrow, up_shifts), shifted_codes(fall, narrow, down_shifts)])
+
+
+def test_memory_of_a_known_hysteresis():
+    vin, codes = two_passes(1, {8: 0.1}, {8: -0.1})
+    figures = measure.memory_figures(vin, codes, 1)
+    assert figures["memory_mv"] == pytest.approx(0.1 * transfer.lsb(1) * 1000, abs=0.05 * transfer.lsb(1) * 1000)
+    assert figures["memory_transition"] == 8
+    assert figures["memory_transitions"] == 3
+
+
+def test_memory_that_favours_the_other_decision_is_negative():
+    vin, codes = two_passes(1, {8: -0.2}, {8: 0.2})
+    assert measure.memory_figures(vin, codes, 1)["memory_mv"] < -0.15 * transfer.lsb(1) * 1000
+
+
+@pytest.mark.parametrize("shifts", [({7: 0.1, 9: 0.3}, {7: -0.1, 9: -0.3}), ({7: 0.3, 9: 0.1}, {7: -0.3, 9: -0.1})])
+def test_largest_memory_is_picked_in_either_order(shifts):
+    vin, codes = two_passes(1, *shifts)
+    figures = measure.memory_figures(vin, codes, 1)
+    worst = 7 if shifts[0][7] > shifts[0][9] else 9
+    assert figures["memory_transition"] == worst
+    assert figures["memory_mv"] == pytest.approx(0.3 * transfer.lsb(1) * 1000, abs=0.05 * transfer.lsb(1) * 1000)
+
+
+def test_memory_record_that_only_rises_fails():
+    vin, codes = two_passes(1, {}, {})
+    half = int(np.argmax(vin)) + 1
+    with pytest.raises(RecordError):
+        measure.memory_figures(vin[:half], codes[:half], 1)
+
+
+def test_memory_record_with_undecided_code_fails():
+    vin, codes = two_passes(1, {}, {})
+    codes[10] = -1
+    with pytest.raises(RecordError):
+        measure.memory_figures(vin, codes, 1)
