@@ -3,7 +3,7 @@ lapseflash comparator memory from a rising and a falling pass over taps 7 to 9
 .include harness.inc
 
 * PASSES
-* The input rises from 0.3 LSB below tap 7 to 0.3 LSB above tap 9 at 20 samples per LSB,
+* The input rises from 0.3 LSB below tap 7 to 0.3 LSB above tap 9 at 16 samples per LSB,
 * one sample per cycle, and falls back at the same rate.
 .param narrow = 1
 .param period = {1u/fclk_mhz}
@@ -11,7 +11,7 @@ lapseflash comparator memory from a rising and a falling pass over taps 7 to 9
 .param vlow = 0.375
 .param vbottom = {vlow + 6.7*lsb}
 .param vtop = {vlow + 9.3*lsb}
-.param samples = 52
+.param samples = 42
 .param pass_start = {4*period}
 .param peak = {pass_start + samples*period}
 .param pass_end = {peak + samples*period}

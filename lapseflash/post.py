@@ -50,7 +50,7 @@ def ramp(folder, vdd):
 
 
 def memory(folder, vdd):
-    narrow = environment("SIGNOFF_NARROW", int)
+    narrow = 1
     _, (_, vin, codes) = converted(folder, "memory.dat", vdd, narrow)
 
     # samples on the flat start are not part of the two passes

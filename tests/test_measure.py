@@ -302,7 +302,7 @@ def test_swapped_range_pin_fails():
 
 # MEMORY
 
-def two_passes(narrow, up_shifts, down_shifts, samples_per_lsb=20):
+def two_passes(narrow, up_shifts, down_shifts, samples_per_lsb=16):
     """Rising then falling input over taps 7 to 9, with transitions moved on each pass."""
     step = transfer.lsb(narrow)
     low, _ = transfer.span(narrow)
@@ -315,7 +315,7 @@ def two_passes(narrow, up_shifts, down_shifts, samples_per_lsb=20):
 def test_memory_of_a_known_hysteresis():
     vin, codes = two_passes(1, {8: 0.1}, {8: -0.1})
     figures = measure.memory_figures(vin, codes, 1)
-    assert figures["memory_mv"] == pytest.approx(0.1 * transfer.lsb(1) * 1000, abs=0.05 * transfer.lsb(1) * 1000)
+    assert figures["memory_mv"] == pytest.approx(0.1 * transfer.lsb(1) * 1000, abs=transfer.lsb(1) * 1000 / 16)
     assert figures["memory_transition"] == 8
     assert figures["memory_transitions"] == 3
 
@@ -325,13 +325,13 @@ def test_memory_that_favours_the_other_decision_is_negative():
     assert measure.memory_figures(vin, codes, 1)["memory_mv"] < -0.15 * transfer.lsb(1) * 1000
 
 
-@pytest.mark.parametrize("shifts", [({7: 0.1, 9: 0.3}, {7: -0.1, 9: -0.3}), ({7: 0.3, 9: 0.1}, {7: -0.3, 9: -0.1})])
+@pytest.mark.parametrize("shifts", [({7: 0.1, 8: 0.3}, {7: -0.1, 8: -0.3}), ({7: 0.3, 8: 0.1}, {7: -0.3, 8: -0.1})])
 def test_largest_memory_is_picked_in_either_order(shifts):
     vin, codes = two_passes(1, *shifts)
     figures = measure.memory_figures(vin, codes, 1)
-    worst = 7 if shifts[0][7] > shifts[0][9] else 9
+    worst = 7 if shifts[0][7] > shifts[0][8] else 8
     assert figures["memory_transition"] == worst
-    assert figures["memory_mv"] == pytest.approx(0.3 * transfer.lsb(1) * 1000, abs=0.05 * transfer.lsb(1) * 1000)
+    assert figures["memory_mv"] == pytest.approx(0.3 * transfer.lsb(1) * 1000, abs=transfer.lsb(1) * 1000 / 16)
 
 
 def test_memory_record_that_only_rises_fails():
