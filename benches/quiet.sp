@@ -19,7 +19,7 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period} 
 vpd pd_source 0 pwl(0 0 {pd_on} 0 {pd_on + 100p} {vdd})
 vrst rst_n 0 pwl(0 0 {period/4} 0 {period/4 + 100p} {vdd})
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-3 klu
 .tran 1n {tstop}
 
 .control

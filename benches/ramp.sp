@@ -17,8 +17,8 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-4 klu
-.tran 20p {ramp_end + 2*period}
+.option method=gear reltol=1e-3 klu
+.tran 100p {ramp_end + 2*period}
 
 .control
 set num_threads=1

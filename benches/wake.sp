@@ -28,8 +28,8 @@ vpd pd_source 0 pwl(0 {pd_start} {pd_on} {pd_start} {pd_on + 100p} {pd_enable*vd
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-4 klu
-.tran 20p {release + 60n}
+.option method=gear reltol=1e-3 klu
+.tran 100p {release + 60n}
 
 .control
 set num_threads=1
@@ -50,7 +50,7 @@ alterparam pd_enable = 0
 alterparam pulse_ns = 0
 alterparam vin_start = $&vin_reference
 reset
-tran 20p 40n
+tran 100p 40n
 rusage time
 let clkd = v(xdut.clkd)
 let ibias = v(ibias)
