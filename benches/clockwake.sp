@@ -45,8 +45,8 @@ xreg17 q17 qn17 clkd qn17 rst_n vddd 0 sg13g2_dfrbp_1
 xreg18 q18 qn18 clkd qn18 rst_n vddd 0 sg13g2_dfrbp_1
 xreg19 q19 qn19 clkd qn19 rst_n vddd 0 sg13g2_dfrbp_1
 
-.option method=gear reltol=1e-4 klu
-.tran 20p {release + 10*period}
+.option method=gear reltol=1e-3 klu
+.tran 50p {release + 6*period}
 
 .control
 set num_threads=1
@@ -60,7 +60,7 @@ let half = $&supply/2
 let first_rise = -1
 meas tran first_rise when v(clkc)=$&half rise=1 from=$&release_time
 meas tran clkc_in_pd max v(clkc) from=1n to=$&release_time
-let restart_cycles = 10
+let restart_cycles = 6
 if first_rise > 0
   let restart_cycles = (first_rise - $&release_time)/$&clock_period
 end

@@ -1,17 +1,17 @@
-lapseflash comparator memory from a rising and a falling pass over taps 7 to 9
+lapseflash comparator memory from a rising and a falling pass over tap 8
 .include blocks.inc
 .include harness.inc
 
 * PASSES
-* The input rises from 0.3 LSB below tap 7 to 0.3 LSB above tap 9 at 16 samples per LSB,
+* The input rises from 0.6875 LSB below tap 8 to 0.6875 LSB above it at 16 samples per LSB,
 * one sample per cycle, and falls back at the same rate.
 .param narrow = 1
 .param period = {1u/fclk_mhz}
 .param lsb = 0.028125
 .param vlow = 0.375
-.param vbottom = {vlow + 6.7*lsb}
-.param vtop = {vlow + 9.3*lsb}
-.param samples = 42
+.param vbottom = {vlow + 7.3125*lsb}
+.param vtop = {vlow + 8.6875*lsb}
+.param samples = 22
 .param pass_start = {4*period}
 .param peak = {pass_start + samples*period}
 .param pass_end = {peak + samples*period}

@@ -17,7 +17,7 @@ vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
 .option method=gear reltol=1e-3 klu
-.tran 100p {settle + window}
+.tran 400p {settle + window}
 
 .control
 set num_threads=1

@@ -58,9 +58,11 @@ xctb tb 0 cparasitic c=5f
 
 .control
 set num_threads=1
+save all @n.xdut.xmt.nsg13_lv_nmos[vds] @n.xdut.xmt.nsg13_lv_nmos[vdss]
 set step = 0.5m
 alter vstep dc = $step
 dc vcm 0.15 1.05 0.025
+let m_stail = @n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss]
 alter vstep dc = -$step
 dc vcm 0.15 1.05 0.025
 
@@ -76,7 +78,8 @@ let sn = dc1.v(xdut.sn)
 let sp = dc1.v(xdut.sp)
 
 * SATURATION MARGINS
-* Vdsat is estimated as Vgs - Vth with a floor of 0.1 V for weak inversion.
+* Vdsat is estimated as Vgs - Vth with a floor of 0.1 V for weak inversion. The second-stage
+* tail XMT takes Vds and Vdsat from the model itself.
 let floor = 0.1 + 0 * vcm
 let vdsat = dc1.v(vbn) - dc1.v(vthn5)
 let m_ntail = sn - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
@@ -86,9 +89,8 @@ let vdsat = vcm - sn - dc1.v(vthn1)
 let m_nin = dc1.v(xdut.midn) - sn - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
 let vdsat = sp - vcm - vdd_now + dc1.v(vthp1)
 let m_pin = sp - dc1.v(xdut.foldp) - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
+let m_stail = dc1.m_stail
 let second = dc1.v(xdut.second)
-let vdsat = dc1.v(vbn) - dc1.v(vthn5)
-let m_stail = second - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
 let vdsat = dc1.v(xdut.midn) - second - dc1.v(vthn5)
 let m_second = dc1.v(outp) - second - (vdsat gt floor) * vdsat - (vdsat le floor) * floor
 let mid_cm = (dc1.v(xdut.midp) + dc1.v(xdut.midn)) / 2
@@ -123,6 +125,19 @@ let out_cm_max = vecmax(out_cm)
 echo "out_cm_range = $&out_cm_min $&out_cm_max"
 let i_total_max = vecmax(i_total_ua)
 echo "i_total_max_ua = $&i_total_max"
+
+* Second-stage tail margin over the whole sweep
+let second_tail_min = vecmin(m_stail)
+let index = 0
+let vcm_at_min = 0
+while index < length(vcm)
+  if m_stail[index] = second_tail_min
+    let vcm_at_min = vcm[index]
+  end
+  let index = index + 1
+end
+echo "second_tail_margin_min = $&second_tail_min"
+echo "vcm_at_second_tail_margin_min = $&vcm_at_min"
 
 * OUTPUT TIME CONSTANT AND INPUT CAPACITANCE
 * Small-signal, with the latch in reset as its load. The time constant is taken from

@@ -17,18 +17,20 @@ lapseflash wake-up from power-down, narrow range
 .param vin_final = {vlow + (tap + 0.25)*lsb}
 .param vin_start = {vlow + (tap - 3)*lsb}
 .param pd_enable = 1
-.param release = {pulse_ns > 0 ? 9*period + 150p : 5*period + 150p}
+.param release = {pulse_ns > 0 ? 9*period + 150p : 3*period + 150p}
 .param pd_on = {pulse_ns > 0 ? release - pulse_ns*1n : 0}
 .param move = {pulse_ns > 0 ? pd_on + 0.4*pulse_ns*1n : release - 2*period}
 .param pd_start = {pulse_ns > 0 ? 0 : pd_enable*vdd}
-.csparam release_time = {pulse_ns > 0 ? 9*period + 150p : 5*period + 150p}
+.csparam release_time = {pulse_ns > 0 ? 9*period + 150p : 3*period + 150p}
 .csparam vin_reference = {vlow + (tap + 0.25)*lsb}
 vin vin_source 0 pwl(0 {vin_start} {move} {vin_start} {move + 100p} {vin_final})
 vpd pd_source 0 pwl(0 {pd_start} {pd_on} {pd_start} {pd_on + 100p} {pd_enable*vdd} {release} {pd_enable*vdd} {release + 100p} 0)
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-3 klu
+* A shunt of 1e12 ohm on every node lets the operating point with PD asserted converge at ss_cold,
+* where the encoder's flip-flops leave nodes that nothing conducts to.
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .tran 100p {release + 60n}
 
 .control
@@ -50,7 +52,7 @@ alterparam pd_enable = 0
 alterparam pulse_ns = 0
 alterparam vin_start = $&vin_reference
 reset
-tran 100p 40n
+tran 100p 36n
 rusage time
 let clkd = v(xdut.clkd)
 let ibias = v(ibias)

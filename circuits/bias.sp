@@ -8,9 +8,11 @@ xpdp pdb pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
 * FAST-CHARGE WINDOW
 * boost is high from the fall of PD until the RC below charges past the inverter threshold,
-* a little over half of the RC. A short PD pulse leaves the RC partly charged and gives a shorter window.
+* a little over half of the RC. xdclear empties the RC at once while PD is high, so even a PD pulse
+* of a few ns gives the whole window.
 xrdelay pdb delay vss rppd w=1u l=190u b=0                    ; 49 kohm
 xcdelay delay vss cap_cmim w=12u l=12u                       ; 0.22 pF, 11 ns with xrdelay
+xdclear delay pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1            ; about 1 kohm against 0.22 pF
 xdelayn delayb delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdelayp delayb delay vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xnanda boostb pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1

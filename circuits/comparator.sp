@@ -36,11 +36,17 @@ XP2 foldp tap sp sp sg13_lv_pmos w=12u l=0.25u ng=2 ; matches XP1
 * Folded cascode
 * The PMOS drains are folded through common-gate devices, so no mirror sits in the
 * signal path. The sinks follow the PMOS tail, so they are off at the high taps and
-* add no drop there. The cascode gate sits one common-gate Vgs above the sink gate,
-* which holds the fold nodes near 0.3 V and the sinks saturated at every corner.
-XPB cascode switch vdda vdda sg13_lv_pmos w=1.25u l=0.5u ng=1 ; one eighth of XPT
-XCB cascode cascode sinkbias vss sg13_lv_nmos w=3u l=0.3u ng=1 ; matches XC1 at a quarter of its current
-XSB sinkbias sinkbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ; each sink carries the whole PMOS tail, so a fold node never rises
+* add no drop there. XPR copies the pair's source voltage onto XPB, so the sinks also
+* follow XPT where its drop leaves it in triode (ss_cold, common mode above 0.5 V).
+* The cascode gate has a branch of its own, one common-gate Vgs above a diode at the
+* sinks' density, which holds the fold nodes near 0.3 V at every corner and keeps them
+* up at the high taps, where the sinks starve.
+XPB bsp switch vdda vdda sg13_lv_pmos w=5u l=0.5u ng=4 ; half of XPT, so the 80 um2 on sinkbias charge from empty in about 20 ns after PD
+XPR sinkbias tap bsp bsp sg13_lv_pmos w=6u l=0.25u ng=1 ; half a pair device, so XPB starves with XPT and a little ahead of it
+XSB sinkbias sinkbias vss vss sg13_lv_nmos w=8u l=2u ng=2 ; half a sink: each sink carries the whole PMOS tail, so a fold node never rises
+XPC cascode switch vdda vdda sg13_lv_pmos w=1.25u l=0.5u ng=1 ; one eighth of XPT
+XCB cascode cascode cgd vss sg13_lv_nmos w=3u l=0.3u ng=1 ; matches XC1 at a quarter of its current
+XCD cgd cgd vss vss sg13_lv_nmos w=2u l=2u ng=1 ; a quarter of XSB at its density
 XS1 foldn sinkbias vss vss sg13_lv_nmos w=16u l=2u ng=4 ; 32 um2 for matching, off the signal path
 XS2 foldp sinkbias vss vss sg13_lv_nmos w=16u l=2u ng=4 ; matches XS1
 XC1 midn cascode foldn vss sg13_lv_nmos w=3u l=0.3u ng=1 ; small, so the fold node stays fast

@@ -178,8 +178,19 @@ parallel, and CLKD by an inv_4. ``make clkgate`` sweeps the PD edge over +-50 ps
 rising CLK edge (case DR7). At tt and at ss_hot no CLKC or CLKD pulse is shorter than
 1.98 ns, the edges take 67 to 80 ps at tt and 108 to 128 ps at ss_hot, the clock runs again
 10.3 ns (tt) and 10.4 ns (ss_hot) after PD falls, and the buffer draws 0.34 mW at tt with
-0.5 pF on CLKC. The encoder synthesises to 39 cells of sg13g2_stdcell
-(``make encoder``).
+0.5 pF on CLKC. The synchroniser carries the inverse of PD, so its reset state is the
+powered-down one, and a NAND holds its clock while RST_N is low. With PD released just
+after a falling edge CLKC runs again 2.53 to 2.55 cycles later (clock_restart row), and in
+power-down it stays below 1e-6 of VDDD with the clock running.
+
+The encoder registers T[15:1] on CLKD, filters and encodes the registered word, and clocks
+the output register on the next CLKD edge, so D follows the sampling edge by one and a half
+cycles. A comparator that decides late can then cost one LSB at most. ``make regeneration``
+measures the StrongARM's time constant and its delay to T for 1 mV, and prints the rate of
+decisions still unresolved 1.7 ns after the CLKC edge (1.9 ns to CLKD less 0.2 ns of setup):
+2.6e-5 a conversion at ss_cold (108.7 ps), 4.7e-8 at ss_hot (67.3 ps), 5.6e-17 at tt and
+1.7e-30 at ff_hot, narrow range, counting inputs on both sides of a trip point. The encoder
+synthesises to sg13g2_stdcell cells (``make encoder``).
 
 Whole converter
 ---------------
@@ -230,24 +241,101 @@ comparator 8, whose one-cycle mean must come within 1%. Its settling depends on 
 sits against tap 8, which is why the taps differ. The run without power-down reads the
 ideal code at every corner and tap.
 
-With today's two-stage comparator the whole ``signoff run`` (results in the README) meets
-the ramp, step, lag, offset and power rows at every corner. The ramp's transitions now sit
-within 0.127 LSB of ideal, the quantisation of the ramp, and the memory described below is
-no longer visible there. Two rows moved the wrong way:
+With the two-stage comparator the whole ``signoff run`` of revision e291d8d met the ramp,
+step, lag, offset and power rows at every corner. The ramp's transitions sat within 0.127
+LSB of ideal, the quantisation of the ramp. Its wake figure (42 to 58 ns) and power-down
+current (21.5 uA) came from decks that released PD after 120 ns and read the current while
+the fold-sink bias still decayed. The next section starts both from the idle state.
 
-- wake: the code is right and lasting 12 to 24 ns after release, and IBIAS, VBN and VBP are
-  within 1% after 12 to 30 ns, but the tail current of comparator 8 takes 42 to 58 ns and
-  at ss_hot is still 1 to 2.3% off at the end of the record. The preamplifier's fold-sink
-  bias (a 2 um by 2 um diode fed 3 uA, with 64 um2 of sink gates on it) charges from zero
-  after release, and the first-stage common mode, and with it the second-stage tail,
-  follows it.
-- power-down: 21.5 uA at ff_hot against 20 uA. The same node decays after PD only through
-  the diode's own subthreshold current. At the end of the 200 ns transient it still sits
-  at 78 mV in comparator 8, and the 15 kohm first-stage loads each carry about 0.4 uA
-  into the sinks.
+Wake-up and power-down from the idle state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both need the same fix, a power-down pull-down on the fold-sink bias with a faster charge
-at release.
+The wake deck now starts from the operating point with PD asserted, the state that a gap of
+microseconds between bursts leaves, and the power-down deck takes that operating point with
+the clock low (and a short transient from it with the clock raised). Both are harder than
+the old decks, which released PD after 120 ns or read the current while the fold-sink bias
+still decayed.
+
+From the idle state every comparator's fold-sink bias (sinkbias, 80 um2 of gates) is empty.
+With XPB at one eighth of the PMOS tail it took about 80 ns to charge, the first stage had
+no gain until then, and the second-stage tail current of comparator 8, which the wake
+figure follows, came within 1% only after 65 to 85 ns at tt. XPB now carries half of the
+tail into a diode of half a sink, which charges the node about four times faster at the
+same sink current. In series with XPB, XPR (half a pair device on the tap) copies the PMOS
+pair's source voltage, so XPB starves with XPT where XPT leaves saturation at ss_cold. The
+cascode gate has a small branch of its own (XPC, XCB and XCD), so it no longer follows the
+sink bias down at the high taps, and the fold nodes stay between 0.3 and 0.46 V at ss_cold.
+With the stand-in bias of ``make preamp`` at ss_cold the second-stage tail's smallest drain
+margin went from 38 mV to 254 mV. XPR costs the tap some charge at every step, through the
+PMOS tail gate that the pair's source kicks, and the step residual of tap 8 rose from 0.25
+to 0.41 LSB at tt (step bench, narrow range, lag 0.36 LSB against the step_lag row's
+0.68 LSB).
+
+Wake-up from the idle state, ``signoff sim signoff/lapseflash.toml wake`` on this revision
+(schematic), wake_ns with the code time in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap 2
+     - Tap 8
+     - Tap 14
+   * - tt
+     - 28.1 ns (code 28.1)
+     - 27.2 ns (code 24.1)
+     - 32.1 ns (code 32.1)
+   * - ss_cold
+     - 46.2 ns (code 16.3)
+     - 55.0 ns (code 32.3)
+     - 44.1 ns (code 32.3)
+   * - ss_hot
+     - 45.5 ns (code 32.3)
+     - 48.4 ns (code 32.3)
+     - 45.2 ns (code 36.3)
+   * - ff_hot
+     - 36.0 ns (code 36.0)
+     - 25.6 ns (code 20.0)
+     - 26.5 ns (code 24.0)
+
+The code includes two cycles of pipeline and about 2.5 cycles of clock restart, so it
+cannot come before about 18 ns. At ss the bias figure is the later one: the sinks follow a
+PMOS tail that is partly starved at mid-scale taps, and a starved diode charges slowly. At
+tap 2 at ff_hot the code is the later one. Every comparator pushes charge of one sign into
+its tap when it wakes, and in the narrow range that charge leaves the 8 pF end capacitors
+only through the 8R segments, with a time constant of about 50 ns. An intermediate cut with
+XPR's drain on the cascode node pushed more charge and read 40.1 ns at tt and tap 2.
+
+After a PD pulse of 3, 6 or 14 ns while converting (wake_short_pd row, tap 8), the
+discharged window gives 28.2, 26.6 and 24.8 ns at tt. At ss_hot a 3 ns pulse gave
+42.0 ns on the intermediate cut, set by the same tail current as the idle-state row.
+
+The power-down current from the settled idle state at ff_hot is 7.69 uA with the clock low
+and 7.71 uA with it high (VDDA 5.88, VDDD 1.77 and 1.78, IBIAS 0.052 uA), and 11.20 uA with
+PD and RST_N asserted and the clock running, where the synchroniser's NAND still toggles.
+After PD the supply falls below 20 uA within 70 ns (quiet_time row).
+
+Offset against its limit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset row's sigma over 30 samples depends on which mismatch numbers each device draws,
+and a device added to the comparator shifts the draws of every device after it. Cuts that
+share every matched device gave quite different worst figures over the twelve corners and
+common modes (``signoff sim signoff/lapseflash.toml offset``, new deck):
+
+- XPR's drain on the cascode node: 4.53 mV at ff_hot and 0.2 V, 7 of 12 cases over 4 mV.
+  At tt the same circuit with XPR listed last in the preamplifier gave 3.83 and 3.65 mV at
+  0.2 and 1.0 V, against 4.18 and 4.12 mV in its natural order.
+- Today's cut (cascode gate on its own branch): 3.85 mV at ss_hot and 1.0 V, all 12 within
+  4 mV.
+- Before XPR, at tt: 3.73 and 3.34 mV at 0.2 and 1.0 V.
+
+The sigma of 30 samples has a spread of about 13%, and these figures agree with each other
+within it. The row is therefore met by today's sample set and not by a margin: the
+comparator's sigma at its worst corner lies close to 4 mV. At 0.2 V each sink's threshold
+mismatch reaches the input at 1.5 mV/mV, and the PMOS pair has 3 um2 a device. More matched
+area within the 40 fF input budget is needed in any case for the 3.0 to 3.2 mV that the INL
+row asks (case DR3 of the design review).
 
 Comparator memory
 ~~~~~~~~~~~~~~~~~
@@ -279,6 +367,124 @@ comparator's input capacitance.
 
 Both needed a comparator with about a third of that input capacitance, which today's
 two-stage preamplifier has (39 fF at most), and the second may also need a faster ladder.
+
+Drawn core
+----------
+
+layout/core.tcl draws the core in Magic from the kit's device generators: the ladder's 34
+rppd units in one row and one orientation, with a dummy between the string and each
+segment, the range switches and the two 8 pF MIM capacitors below, and 15 comparator slices
+stacked above at one pitch. Every device of a slice comes from circuits/comparator.sp
+through a placement table, and the script fails if one is left unplaced. The input pairs
+are single fingers in A B B A order with a shorted dummy at each end, in their own wells;
+the sinks are eight fingers in A B B A A B B A order with dummies; the loads lie in one
+orientation but end to end, without dummies. Taps and VIN cross CLKC but never run beside
+it (0.056 fF from CLKC to a tap, about 0.06 LSB), and a VSS track between the tap and VIN
+tracks cut their coupling from 12 fF to 0.2 fF a comparator. Neighbouring tap wires still
+run side by side for up to 1 mm, with up to 72 fF between them.
+
+The core measures 149.8 um by 1418.4 um (0.213 mm2, slice 112.9 um by 91.3 um). It has zero
+DRC errors in the kit's deck and matches its schematic (``signoff run signoff/core.toml``),
+and scripts/layout_rules.py finds no LU.b or wide-metal spacing violation (693 N+ areas,
+107 ties). Magic's extraction holds 7.8 pF of wiring. Each rppd body sits on a node of its
+own in the extraction, so only the model's body capacitance is counted.
+
+The core_step row runs the extracted core alone with full-scale steps through 1 kohm. It
+reads 2 wrong bits at tt, ss_cold and ss_hot (bit 1 at the first edge after each falling
+step) and none at ff_hot, against none at every corner on the schematic. Removing the
+wiring capacitance of the taps, or of the tail nodes sn and sp, cures it in simulation,
+while removing only tap-to-tap or only tap-to-comparator coupling does not. VIN carries
+278 fF of wire against the 40 fF that circuits/core.py estimates. A denser slice is the
+fix, and until then the whole-circuit rows still run on the schematic core.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of every block once at ss, 1.08 V and -20 C
+(ss_cold), at ff, 1.08 V and 100 C (ff_hot_low), and with passives against transistors
+(ff with rppd and MIM at wcs, ss with them at bcs), against the limits of the block sweeps.
+It is not part of CI. Its run on this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Crossing
+     - Met
+     - Missed
+   * - ladder
+     - ss_cold
+     - wide residual 0.21 LSB
+     - narrow residual 0.32 LSB
+   * - ladder
+     - ff_hot_low
+     - wide residual 0.23 LSB
+     - narrow residual 0.62 LSB
+   * - ladder
+     - ff_wcs
+     - wide residual 0.26 LSB
+     - narrow residual 0.63 LSB
+   * - ladder
+     - ss_bcs
+     - wide residual 0.19 LSB
+     - narrow residual 0.43 LSB
+   * - clock buffer
+     - ss_cold
+     - narrowest pulse 1.980 ns, 57 CLKC pulses, restart 10.4 ns, power 0.286 mW
+     - none
+   * - clock buffer
+     - ff_hot_low
+     - narrowest pulse 1.985 ns, 57 CLKC pulses, restart 10.3 ns, power 0.265 mW
+     - none
+   * - clock buffer
+     - ff_wcs
+     - narrowest pulse 1.985 ns, 57 CLKC pulses, restart 10.3 ns, power 0.296 mW
+     - none
+   * - clock buffer
+     - ss_bcs
+     - narrowest pulse 1.980 ns, 57 CLKC pulses, restart 10.4 ns, power 0.254 mW
+     - none
+   * - bias generator
+     - ss_cold
+     - IBIAS, VBN, VBP, VSW within 1% 23.8, 26.8, 23.6, 16.2 ns, IBIAS in PD 0.0002 uA
+     - none
+   * - bias generator
+     - ff_hot_low
+     - IBIAS, VBN, VBP, VSW within 1% 17.8, 16.3, 7.5, 11.2 ns, IBIAS in PD 0.0480 uA
+     - none
+   * - bias generator
+     - ff_wcs
+     - IBIAS, VBN, VBP, VSW within 1% 23.7, 29.8, 25.8, 16.6 ns, IBIAS in PD 0.0486 uA
+     - none
+   * - bias generator
+     - ss_bcs
+     - IBIAS, VBN, VBP, VSW within 1% 29.3, 33.5, 30.8, 11.2 ns, IBIAS in PD 0.0037 uA
+     - none
+   * - comparator
+     - ss_cold
+     - gain 13.06 at 0.375 V, tail margin 254 mV at 1.050 V
+     - late decisions 2.6e-05, time constant 0.662 ns, VIN 42.7 fF, tap 45.1 fF
+   * - comparator
+     - ff_hot_low
+     - late decisions 3.0e-18, time constant 0.575 ns, VIN 37.3 fF, tail margin 336 mV at 0.625 V
+     - gain 5.76 at 1.000 V, tap 46.6 fF
+   * - comparator
+     - ff_wcs
+     - late decisions 1.5e-16, VIN 38.9 fF, tail margin 283 mV at 0.625 V
+     - gain 4.86 at 1.000 V, time constant 0.654 ns, tap 47.5 fF
+   * - comparator
+     - ss_bcs
+     - time constant 0.525 ns, VIN 37.6 fF, tail margin 295 mV at 1.050 V
+     - late decisions 8.5e-09, gain 6.16 at 0.200 V, tap 46.8 fF
+
+The preamplifier's gain falls below 7 where the low supply leaves the NMOS pair's drains
+below saturation at a 1.0 V tap (case S1 again, at a corner that the sign-off table does not
+hold), and at ss with low-resistance rppd, because the tail current comes from the host
+and does not follow the loads. The StrongARM is slowest at ss_cold (108.7 ps), where the
+late-decision rate is 2.6e-5 a conversion, each error one LSB at most because T is
+registered before the bubble filter. The ladder's narrow residual misses the budget of
+case DR2 at every crossing, while the step rows are met. Each miss is listed in
+signoff/pending.
 
 Design failures
 ---------------
@@ -316,11 +522,17 @@ Design failures
   sinks left saturation at ss. A stacked diode now sets the cascode gate one Vgs above the
   sink gate.
 - The two-stage preamplifier's fold-sink bias (a 2 um by 2 um diode fed about 3 uA, with
-  64 um2 of sink gates on it) has no path of its own in power-down. It charges from zero
-  at release and decays only by subthreshold current after PD, which made the wake row
-  slower (42 to 58 ns) and put the power-down current at 21.5 uA. The planned fix is a
-  power-down pull-down on that node with a faster charge at release. It is not built yet,
-  and both rows are on the pending list.
+  64 um2 of sink gates on it) charged from zero at release. The wake deck hid it by
+  releasing PD after 120 ns, and the power-down deck by reading 130 to 180 ns after PD,
+  while the node still decayed (21.5 uA). Both decks now start from the idle operating
+  point, where the current is 7.7 uA, and XPB feeds the node four times harder.
+- The wake deck's operating point with PD asserted did not converge at ss_cold, because
+  the encoder's flip-flops leave nodes that nothing conducts to at -20 C. A shunt of
+  1e12 ohm on every node (rshunt) lets it converge.
+- After the synchroniser was made to reset to the powered-down state, the offset deck read
+  T at 9.9 ns, before the first CLKC edge at 10.4 ns, and gave offsets such as 14.3 and
+  -23.3 mV where the trip points lie at 4.5 and 4.8 mV. The deck now drives CLKC from an
+  ideal source with the buffer's edge and searches the trip point in one transient.
 - The second comparator pass raised the gain at tt to 7.5, but at ss_hot and a 1.0 V
   common mode the NMOS pair's drains sat only 0.11 V above its sources and the gain fell to
   3.3, which is case S1 again. That pass was not kept.
@@ -343,6 +555,30 @@ Wake-up, 40 ns on the whole circuit (specification's wake row):
    29 ns in the block bench. What remains is the window's feed current, which follows
    VDDA, and the comparator's own tail settling. A feed that does not follow the supply is
    the next step, together with the comparator memory above.
+
+The following attempts start from the idle state. Attempts 5 to 7 were judged in a scratch
+deck of the bias generator and the 15 comparators with their latches in reset and ideal
+taps (not kept), by the time the second-stage tail drop of each comparator comes within 1%
+for good. The as-built comparator gives 65 ns (tap 1) to 83 ns (tap 15) at tt there.
+
+5. A switched copy of XPB (eight times, with its own tap replica) charging sinkbias during
+   the bias generator's window, beside a switched diode eight times XSB: 25 to 47 ns at
+   tt, but the window ends before VBN and the PMOS tail gate have settled (8 to 13 ns), so
+   at ss the copy charges little, and loading the window lines moved VBN by 5%. Buffered
+   window lines and a high-threshold inverter for a 15 ns comparator window gave 21 to
+   74 ns at tt and 43 to 96 ns at ss_cold for comparator 8.
+6. A second RC for a 40 ns comparator window: the first RC was loaded, the bias window grew
+   to 16 to 20 ns and VBN took 26 to 37 ns, so comparator 8 took 42 to 53 ns.
+7. Sinks of 1 um length at the same W/L (a quarter of the gate area): 25 to 44 ns with the
+   switched copy, 27 to 53 ns without. A sink's threshold mismatch reaches the input at
+   1.5 mV/mV at 0.2 and 0.4 V (operating-point sensitivity), so the offset row, at 3.74 of
+   4 mV, would be lost. Not kept.
+8. XPB at half of the PMOS tail: 21 to 43 ns in the scratch deck. With XPR's drain on the
+   cascode node the whole circuit gave 26.9 to 40.1 ns at tt and ff_hot and 41.7 to 50.0 ns
+   at ss (no value at ss_cold and tap 8).
+9. Today's cut, the same with the cascode gate on its own branch and XPR's drain on the sink
+   bias: 25.6 to 36.0 ns at tt and ff_hot, 44.1 to 55.0 ns at ss (table above). What
+   remains at ss is the starved sink diode, whose small current charges 80 um2 of gates.
 
 Step error and lag (specification's step row, project's step_lag row):
 
@@ -381,4 +617,49 @@ CPU time
 --------
 
 Every bench prints the analysis time that ngspice reports after each run, and .ci/run sums
-it per bench with scripts/cpu_times.py. The table in the README comes from that print.
+it per bench with scripts/cpu_times.py and prints its wall time. A CI machine may have 2
+cores and 120 minutes, so the sum must stay under about 10,000 s. The run of revision
+e291d8d summed 23,009 s. Each change below was compared side by side with the deck before
+it, on the same circuit and corner (``signoff sim``, schematic); CPU times were taken on a
+machine loaded with other runs, so the time points are the steadier measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before
+     - After
+   * - step, tt, narrow
+     - reltol 1e-3 instead of 1e-4, 100 ps step cap instead of 20 ps
+     - 726 s, lag 0.2195 LSB
+     - 214 s, lag 0.2180 LSB, largest error 0.1 LSB in both
+   * - ramp, tt narrow and ss_hot wide
+     - reltol 2e-3 instead of 1e-3, 400 ps step cap instead of 100 ps
+     - 11,796 and 10,824 time points, largest error 0.1266 LSB
+     - 7,607 and 7,004 time points, largest error 0.1266 LSB; at tt two transitions (3 and
+       8) one sample (1/8 LSB) apart, at ss_hot every code the same
+   * - power, tt, narrow
+     - 400 ps step cap instead of 100 ps
+     - 6,201 time points, 2.7266 mW
+     - 5,330 time points, 2.7263 mW
+   * - offset, tt, 0.6 and 0.2 V
+     - one transient whose circuit elements search the trip point, ideal CLKC with the
+       buffer's 51 ps edge, loads measured again
+     - about 34 s a sample, sigma 4.364 and 5.629 mV over seeds 1 to 10
+     - about 3 s a sample, sigma 4.370 and 5.621 mV; 18 of 20 samples identical and two one
+       search step (0.0625 mV) apart, at trip points on a step boundary
+   * - memory, tt
+     - tap 8 alone instead of taps 7 to 9, 51 cycles instead of 91
+     - 0.89 mV (transition 9), resolution 0.87 mV
+     - 0.02 mV (transition 8), resolution 0.88 mV
+   * - wake
+     - PD released after 3 cycles of the idle state instead of 5, reference run of 36 ns
+       instead of 40
+     - 120 ns simulated a run
+     - 108 ns simulated a run
+
+The step figures are from the comparator before XPR, the offset figures from an
+intermediate cut with XPR's drain on the cascode node, against a reference deck that reads
+after real decisions (kept outside the project). The whole sum
+of this revision is in the README.

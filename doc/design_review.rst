@@ -131,3 +131,85 @@ the case, or the part that will bring it where that part is not built yet.
      - The host's compliance is limited to VDDA in the port table, and the wake and
        power-down benches let the line float up to that limit before release.
      - wake bench (IBIAS at release printed) and powerdown bench
+
+Review of the design as built
+-----------------------------
+
+A second review read the converter as built (two-stage preamplifier, bias generator with its
+fast-charge window) and worked cases R1 to R7 by hand and with short runs. Each case was
+fixed at its cause or is listed in signoff/pending with its best figure, and each keeps a
+row or bench that would catch it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - After a gap of microseconds every comparator's local bias nodes are empty, and about
+       3 uA from XPB recharged the 68 um2 of gates on the fold-sink bias. The PMOS pair's
+       current had no sink, the fold nodes rose to about 1.17 V and the first stage had no
+       gain. The wake deck asserted PD for only 120 ns, so these nodes were still partly
+       charged at release and the figure was too good.
+     - The wake deck starts from the operating point with PD asserted. XPB now carries half
+       of the PMOS tail into a diode of half a sink, so the node charges about four times
+       faster. A switched fast-charge path in every comparator was tried and not kept
+       (design notes, attempts on the wake row). The row is met at tt and ff_hot and still
+       missed at ss_hot and ss_cold, where it is listed with its figures.
+     - wake and wake_reference rows at every corner and tap, from the idle state
+   * - R2
+     - serious
+     - The power-down current was averaged 130 to 180 ns after PD, while the fold-sink bias
+       still decayed, and read 21.5 uA.
+     - The powerdown deck takes the settled idle state: the operating point with PD high and
+       the clock low, and for the clock held high a short transient from that point. The
+       time to fall below 20 uA after PD is a figure of its own.
+     - powerdown_current row (clock low and high), quiet_time row
+   * - R3
+     - serious
+     - The output register sampled T on CLKD about 1.9 ns after the CLKC edge. A late T8
+       could reach the sums of products for D3 and D0 on opposite sides and give 0000 or
+       1111 for a true 7 or 8.
+     - T[15:1] is registered on CLKD, then filtered and encoded, and the output register
+       clocks a cycle later, so a late decision costs one LSB at most. Latency is one
+       cycle longer, in the README's port table and in the wake figure.
+     - ``make regeneration``, which prints the error rate from the measured time constant at
+       every corner it runs; logic testbench (not built yet)
+   * - R4
+     - moderate
+     - At ss_cold XPT enters triode from a common mode of 0.475 V, but XPB and the sinks kept
+       the replica current, so the loads carried 2 I_sink - I_p and the second-stage tail
+       kept about 36 mV of margin at narrow taps 10 to 12.
+     - XPR, half a pair device on the tap, sits in series with XPB, so XPB sees the drop of
+       XPT and the sinks starve with the PMOS tail. The cascode gate has a branch of its
+       own, so the fold nodes stay up where the sinks starve. The smallest margin at
+       ss_cold is now 254 mV in ``make preamp``.
+     - ``make preamp``, which prints the second-stage tail's drain margin at every corner
+   * - R5
+     - moderate
+     - A PD pulse shorter than about 30 ns left the window's RC charged, so the fast-charge
+       window was short or missing.
+     - An NMOS on PD empties the RC at once.
+     - wake_short_pd row (PD pulses of 3, 6 and 14 ns while converting)
+   * - R6
+     - moderate
+     - The synchroniser's flops reset to an enabled gate, so with PD and RST_N asserted and
+       the clock running CLKC and CLKD toggled.
+     - The synchroniser carries the inverse of PD, so its reset state is powered down, and
+       RST_N also holds its clock.
+     - powerdown_reset, clock_restart and clock_quiet_in_pd rows; planted fault holding the
+       gate enable low, caught by clock_restart
+   * - R7
+     - serious
+     - The whole run summed 23,000 s of ngspice CPU, over three hours on the 2 cores that a
+       CI machine may have.
+     - Whole-circuit transients at reltol 1e-3 and a 100 ps step cap (ramp 2e-3 and
+       400 ps), the offset search in one transient with an ideal CLKC, the memory bench on
+       one transition, shorter wake and clock-restart records, each checked side by side
+       (design notes, CPU time). The sum and the wall time are printed by .ci/run.
+     - CPU table of .ci/run and the README

@@ -50,9 +50,9 @@ Figures come from the schematic (transistors of the kit with estimated wire load
 | NARROW | input | 1 selects 0.375 to 0.825 V, 0 selects 0.15 to 1.05 V |
 | CLK | input | conversion clock, 250 MHz, 50% duty |
 | PD | input | 1 powers the ADC down, asynchronous |
-| RST_N | input | asynchronous reset of the output register, active low |
+| RST_N | input | asynchronous reset of the thermometer and output registers, active low. While it is low the clock buffer holds CLKC and CLKD stopped, as in power-down. |
 | IBIAS | input | 10 uA sunk from a host mirror with up to 1 pF of line, under 0.1 uA in power-down. The host's compliance must not exceed VDDA, because the pin floats up to it in power-down. |
-| D3 to D0 | output | output code, updated half a cycle after the sampling edge of CLK |
+| D3 to D0 | output | output code, updated one and a half cycles after the sampling edge of CLK: the thermometer is registered on CLKD half a cycle after it, and the output register takes the encoded code on the next CLKD edge |
 | VDDA, VDDD | supply | 1.2 V for the analog blocks and for the logic and clock buffer |
 | VSS | ground | common ground |
 
