@@ -9,6 +9,7 @@ lapseflash clock buffer restart after power-down
 .param release = {5*period + 150p}
 .csparam release_time = {5*period + 150p}
 .csparam clock_period = 4n
+.csparam record_end = {release + 6*period}
 .csparam supply = {vdd}
 vddd vddd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
@@ -54,15 +55,19 @@ save v(clk) v(pd) v(clkc) v(clkd)
 run
 rusage time
 
-* A CLKC that never rises again is given the length of the record, so the figure
-* exists and fails its row.
+* A CLKC that never rises again, or stops again before the end of the record, is given
+* the length of the record, so the figure exists and fails its row.
 let half = $&supply/2
 let first_rise = -1
+let last_rise = -1
 meas tran first_rise when v(clkc)=$&half rise=1 from=$&release_time
+meas tran last_rise when v(clkc)=$&half rise=LAST from=$&release_time
 meas tran clkc_in_pd max v(clkc) from=1n to=$&release_time
 let restart_cycles = 6
 if first_rise > 0
-  let restart_cycles = (first_rise - $&release_time)/$&clock_period
+  if last_rise > $&record_end - 1.5*$&clock_period
+    let restart_cycles = (first_rise - $&release_time)/$&clock_period
+  end
 end
 let clkc_pd_fraction = clkc_in_pd/$&supply
 print restart_cycles clkc_pd_fraction

@@ -20,8 +20,8 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=1e-3 klu
-.tran 100p {pass_end + 3*period}
+.option method=gear reltol=2e-3 klu
+.tran 400p {pass_end + 3*period}
 
 .control
 set num_threads=1

@@ -78,6 +78,7 @@ xcw_tb tb 0 cparasitic c=2f
 .control
 set num_threads=1
 tran 100p 39n
+rusage time
 let offset_mv = 1000*v(m)[length(v(m)) - 1]
 print offset_mv
 .endc

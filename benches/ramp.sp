@@ -3,14 +3,15 @@ lapseflash ramp through the column resistance
 .include harness.inc
 
 * RAMP
-* From VL - 0.25 LSB to VH + 0.25 LSB at 8 samples per LSB, one sample per cycle.
+* From VL + 0.25 LSB to VH - 0.375 LSB at 8 samples per LSB, one sample per cycle. The
+* samples fall halfway between eighths of an LSB above VL.
 .param period = {1u/fclk_mhz}
 .param lsb = {narrow > 0.5 ? 0.028125 : 0.05625}
 .param vlow = {narrow > 0.5 ? 0.375 : 0.15}
-.param samples = 132
+.param samples = 123
 .param ramp_start = {4*period}
 .param ramp_end = {ramp_start + samples*period}
-.param vbegin = {vlow - 0.25*lsb}
+.param vbegin = {vlow + 0.25*lsb}
 .param vend = {vbegin + samples*lsb/8}
 vin vin_source 0 pwl(0 {vbegin} {ramp_start} {vbegin} {ramp_end} {vend})
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})

@@ -32,7 +32,7 @@ vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
 .option method=gear reltol=1e-3 klu
-.tran 100p {t0 + 12*hold + period}
+.tran 400p {t0 + 12*hold + period}
 
 .control
 set num_threads=1

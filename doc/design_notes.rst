@@ -639,10 +639,31 @@ machine loaded with other runs, so the time points are the steadier measure.
      - 11,796 and 10,824 time points, largest error 0.1266 LSB
      - 7,607 and 7,004 time points, largest error 0.1266 LSB; at tt two transitions (3 and
        8) one sample (1/8 LSB) apart, at ss_hot every code the same
-   * - power, tt, narrow
+   * - ramp, tt, narrow
+     - ramp from VL + 0.25 LSB to VH - 0.375 LSB instead of VL - 0.25 LSB to VH + 0.25 LSB,
+       on the same sample grid (123 samples instead of 132)
+     - 7,598 time points; transitions 3 and 5 at +0.127 LSB, the others at +0.002 LSB
+     - 7,111 time points; transition 7 at +0.127 LSB, the others at +0.002 LSB. Every
+       threshold sits within 0.002 LSB of a sample, so a change of a few uV moves it by one
+       sample.
+   * - step, tt, narrow
      - 400 ps step cap instead of 100 ps
+     - 3,546 time points, lag 0.3789 LSB, tap 8 residual 0.4406 LSB, largest error 0.1 LSB
+     - 2,950 time points, lag 0.3732 LSB, tap 8 residual 0.4365 LSB, largest error 0.1 LSB
+   * - power, tt, narrow
+     - 400 ps step cap instead of 100 ps, then reltol 2e-3 instead of 1e-3
      - 6,201 time points, 2.7266 mW
-     - 5,330 time points, 2.7263 mW
+     - 5,330 time points, 2.7263 mW; then 5,319 and 4,106 time points, 2.7876 and
+       2.7824 mW (today's comparator)
+   * - memory, tt and ff_hot
+     - reltol 2e-3 and a 400 ps step cap, as the ramp
+     - 4,315 and 4,290 time points, 0.0222 and 0.9011 mV
+     - 2,700 and 2,745 time points, 0.0222 and 0.9011 mV
+   * - clock restart, tt
+     - reltol 1e-3 and a 50 ps step cap instead of 1e-4 and 20 ps, 6 cycles after release
+       instead of 10
+     - 2.55 cycles, about 90 s
+     - 2.5537 cycles, 15 s
    * - offset, tt, 0.6 and 0.2 V
      - one transient whose circuit elements search the trip point, ideal CLKC with the
        buffer's 51 ps edge, loads measured again
@@ -659,7 +680,7 @@ machine loaded with other runs, so the time points are the steadier measure.
      - 120 ns simulated a run
      - 108 ns simulated a run
 
-The step figures are from the comparator before XPR, the offset figures from an
-intermediate cut with XPR's drain on the cascode node, against a reference deck that reads
-after real decisions (kept outside the project). The whole sum
-of this revision is in the README.
+The first step figures are from the comparator before XPR. The second step figures, the
+first power figures and the offset figures are from the cut with XPR's drain on the cascode
+node, the offset ones against a reference deck that reads after real decisions (kept
+outside the project). The whole sum of this revision is in the README.

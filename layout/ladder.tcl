@@ -4,6 +4,13 @@ namespace eval ladder {
     variable unit {w 2 l 7.5 m 1 nx 1 bar 0 guard 0 vias 0}
 }
 
+# Via stack from a top-plate wire down to the Metal4 riser at rx
+proc ladder::drop {rx y} {
+    place::rect metal5 [expr {$rx - 0.5}] [expr {$y - 0.5}] [expr {$rx + 0.5}] [expr {$y + 0.5}]
+    place::rect via5 [expr {$rx - 0.31}] [expr {$y - 0.31}] [expr {$rx + 0.31}] [expr {$y + 0.31}]
+    place::via 4 $rx $y
+}
+
 # DEVICE TABLE
 # Units from the refn end to the refp end. The dummies sit between the core
 # string and the segments, so that every core unit has a like neighbour.
@@ -81,9 +88,7 @@ proc ladder::capacitors {x0 y0 risers {nets {top bot}}} {
         set y [expr {$y0 + 2 * $plate + 3.0 + $index * 4.0}]
         place::vertical metal6 $cx [expr {$y0 + $plate}] [expr {$y + 0.82}] 1.64
         place::horizontal metal6 $y [expr {$rx - 0.82}] $cx 1.64
-        place::rect metal5 [expr {$rx - 0.5}] [expr {$y - 0.5}] [expr {$rx + 0.5}] [expr {$y + 0.5}]
-        place::rect via5 [expr {$rx - 0.31}] [expr {$y - 0.31}] [expr {$rx + 0.31}] [expr {$y + 0.31}]
-        place::via 4 $rx $y
+        ladder::drop $rx $y
         lappend points $net $y
     }
     return $points
@@ -120,9 +125,7 @@ proc ladder::stacked {x0 y0 spans vss_x {nets {top bot}}} {
         set rx [lindex [dict get $spans $net] 0]
         set y [expr {$cy + 10.0}]
         place::horizontal metal6 $y [expr {$rx - 0.82}] $cx 1.64
-        place::rect metal5 [expr {$rx - 0.5}] [expr {$y - 0.5}] [expr {$rx + 0.5}] [expr {$y + 0.5}]
-        place::rect via5 [expr {$rx - 0.31}] [expr {$y - 0.31}] [expr {$rx + 0.31}] [expr {$y + 0.31}]
-        place::via 4 $rx $y
+        ladder::drop $rx $y
         lappend points $net $y
     }
     return $points

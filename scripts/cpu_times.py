@@ -11,8 +11,12 @@ PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 def main(root):
     totals = defaultdict(float)
     runs = defaultdict(int)
-    for log in sorted(Path(root).glob("*/spec/*/*/run.log")):
-        config, bench = log.parts[-5], log.parts[-3]
+    # Planted faults rerun their rows under CONFIG/faults/FAULT/run/spec, and count too.
+    for log in sorted(Path(root).rglob("spec/*/*/run.log")):
+        parts = log.relative_to(root).parts
+        config, bench = parts[0], parts[-3]
+        if parts[1] == "faults":
+            config = f"{config} fault"
         times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
         if not times:
             print(f"{log}: no CPU time in the log", file=sys.stderr)

@@ -13,7 +13,7 @@ lapseflash is a 4-bit flash ADC for the column read-out of a compute-in-memory m
  IBIAS ----> bias generator (mirror bank, PD, fast charge)     +--- clock buffer: PD sync, gate, drivers
 ```
 
-The design is at its first cut: every block is transistors and the whole converter converts at the typical corner, while several rows of the specification are still open (see Results and signoff/pending).
+Every block is transistors, the whole converter converts at every corner, and the core (ladder and 15 comparators) is drawn in Magic with zero DRC errors and an LVS match. Several rows of the specification are still open (see Results and signoff/pending).
 
 ## Results
 
@@ -60,12 +60,12 @@ In the narrow range LSB is 28.125 mV and in the wide range 56.25 mV. The transit
 
 ## Running it
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Python 3.11 with numpy and scipy, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Magic, Python 3.11 with numpy and scipy and KLayout's Python module, and `signoff`, the sign-off command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make typical    # synthesises the encoder and converts the narrow-range ramp at tt
     make check      # unit tests, then signoff run on every configuration in signoff/
 
-`make preamp`, `make regeneration`, `make bias`, `make clkgate` and `make ladder` run the block benches at their corners and leave the logs in build/. .ci/run installs what it needs and runs `make check`, then prints the CPU time of every bench.
+`make preamp`, `make regeneration`, `make bias`, `make clkgate` and `make ladder` run the block benches at their corners and leave the logs in build/. `make crossings` runs the shortest bench of every block at four corner crossings outside the sign-off table (design notes, Crossings). `make layout` draws the core into build/layout/core.gds with Magic, and `make rules` checks two of the kit's rules on it with the project's own script: latch-up tie distance (LU.b) and wide-metal spacing, where the kit's deck misses some cases. .ci/run installs what it needs and runs `make check` (tests, rules, then every sign-off configuration), then prints the CPU time of every bench and its wall time.
 
 ## CPU time
 
@@ -86,8 +86,10 @@ ngspice analysis time of the run "CI e291d8d" on 8 cores (56 minutes of wall tim
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: ladder, comparator, bias, clkgate, the generated core (circuits/core.py writes core.sp) and the top level |
-| rtl/encoder.sv | bubble filter, thermometer-to-binary encoder and output register |
+| rtl/encoder.sv | thermometer register, bubble filter, thermometer-to-binary encoder and output register |
 | benches/ | ngspice decks of the sign-off rows and the block sweeps |
 | lapseflash/ | measurement code that the benches call, with tests in tests/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | Magic Tcl that draws the core from the kit's device generators (core.tcl, with the ladder, the comparator slice and the placement and wiring procedures) |
+| scripts/ | synthesis, netlist and corner helpers, the layout rule check and the layout plot |
+| signoff/ | the sign-off configurations (lapseflash.toml for the converter, core.toml for the drawn core), the copy of the locked limits and the pending list |
+| doc/ | design review, design notes and the core layout plot |
