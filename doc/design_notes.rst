@@ -529,6 +529,14 @@ Design failures
 - The wake deck's operating point with PD asserted did not converge at ss_cold, because
   the encoder's flip-flops leave nodes that nothing conducts to at -20 C. A shunt of
   1e12 ohm on every node (rshunt) lets it converge.
+- The clock-restart figure took the first CLKC edge after release. With the planted fault
+  (the gate on the synchroniser's inverted output) CLKC runs in power-down and stops two
+  cycles after release, so its first edge came at 0.55 cycles and the fault passed. The
+  figure now counts only a clock that is still running at the end of the record.
+- The new offset deck printed no analysis time, so the CPU sum of .ci/run stopped on it.
+  It now calls rusage like every other deck.
+- A wake reference run cut to 32 ns ended one CLKD edge after the first valid code, so no
+  reference settled to one code. It runs 36 ns.
 - After the synchroniser was made to reset to the powered-down state, the offset deck read
   T at 9.9 ns, before the first CLKC edge at 10.4 ns, and gave offsets such as 14.3 and
   -23.3 mV where the trip points lie at 4.5 and 4.8 mV. The deck now drives CLKC from an

@@ -17,29 +17,41 @@ Every block is transistors, the whole converter converts at every corner, and th
 
 ## Results
 
-Figures come from the schematic (transistors of the kit with estimated wire loads). Nothing is extracted yet and the model is not built. Unless noted, each figure is the worst over the corners that the row names, from one whole `signoff run signoff/lapseflash.toml` of this revision.
+Whole-circuit figures come from the schematic (transistors of the kit with estimated wire loads) in `signoff run signoff/lapseflash.toml`, and the drawn core's figures from `signoff run signoff/core.toml`, whose row simulates the core as Magic extracts it. The whole-circuit rows do not run on the extracted core yet (see signoff/pending). The model is not built. Unless noted, each figure is the worst over the corners that the row names.
 
 | Row | Limit | Value | Where (worst) | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| codes missing on the ramp, tt | 0 | 0 | both ranges | schematic | met | CI e291d8d |
-| code steps against the ramp, tt | 0 | 0 | both ranges | schematic | met | CI e291d8d |
-| transition error on the ramp, 250 MS/s | 1 LSB | 0.127 LSB | ff_hot | schematic | met | CI e291d8d |
-| code error after full-scale steps | 1 LSB | 0.1 LSB | every corner | schematic | met | CI e291d8d |
-| input and ladder lag after a step (project row) | 0.68 LSB | 0.278 LSB | ss_hot, narrow | schematic | met | CI e291d8d |
-| comparator offset sigma, 30 samples | 4 mV | 3.74 mV | ff_hot, 0.2 V | schematic | met | CI e291d8d |
-| supply power, 250 MS/s, tt | 3 mW | 2.72 mW | narrow | schematic | met | CI e291d8d |
-| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | schematic | reported | CI e291d8d |
-| power-down current, ff_hot | 20 uA | 21.5 uA | clock held low or high | schematic | missed, pending | CI e291d8d |
-| wake-up to the first correct code | 40 ns | 42 to 58 ns, no value at ss_hot | every corner | schematic | missed, pending | CI e291d8d |
-| code without power-down against ideal (project row) | 1 LSB | 0 LSB where measured | no value at ss_hot | schematic | pending with wake | CI e291d8d |
-| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.128 LSB | both ranges | schematic | met | CI e291d8d |
-| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | schematic | met | CI e291d8d |
+| codes missing on the ramp, tt | 0 | 0 | both ranges | schematic | met | CI de50111 |
+| code steps against the ramp, tt | 0 | 0 | both ranges | schematic | met | CI de50111 |
+| transition error on the ramp, 250 MS/s | 1 LSB | 0.127 LSB | every corner | schematic | met | CI de50111 |
+| code error after full-scale steps | 1 LSB | 0.1 LSB | every corner | schematic | met | CI de50111 |
+| input and ladder lag after a step (project row) | 0.68 LSB | 0.469 LSB | ss_hot, narrow | schematic | met | CI de50111 |
+| comparator offset sigma, 30 samples | 4 mV | 3.85 mV | ss_hot, 1.0 V | schematic | met, at its limit (design notes) | CI de50111 |
+| supply power, 250 MS/s, tt | 3 mW | 2.78 mW (2.70 mW wide) | narrow | schematic | met | CI de50111 |
+| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | schematic | reported | CI de50111 |
+| power-down current, ff_hot, from the idle state | 20 uA | 7.71 uA | clock held high | schematic | met | CI de50111 |
+| power-down current with RST_N low and the clock running (project row) | 20 uA | 11.2 uA | ff_hot | schematic | met | CI de50111 |
+| time to fall below 20 uA after PD (stretch) | none | 70.5 ns | ff_hot | schematic | reported | CI de50111 |
+| CLK cycles from PD release to CLKC (project row) | 3 | 2.60 cycles | ss_cold | schematic | met | CI de50111 |
+| highest CLKC in power-down, clock running (project row) | 0.1 of VDDD | 5.9e-6 of VDDD | ff_hot | schematic | met | CI de50111 |
+| wake-up to the first correct code, from the idle state | 40 ns | 55.0 ns; 25.6 to 36.0 ns at tt and ff_hot | ss_cold, tap 8 | schematic | missed at ss_cold and ss_hot, pending | CI de50111 |
+| code without power-down against ideal (project row) | 1 LSB | 0 LSB | every corner and tap | schematic | met | CI de50111 |
+| wake-up after a PD pulse of 3, 6 or 14 ns, tt (project row) | 40 ns | 24.8 to 28.2 ns | tap 8 | schematic | met | CI de50111 |
+| comparator memory, half-shift of transition 8 (stretch) | none | 0.02 mV at tt, 0.90 mV at ff_hot, with 0.88 mV resolution | | schematic | reported | CI de50111 |
+| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.128 LSB | both ranges | schematic | met | CI de50111 |
+| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | schematic | met | CI de50111 |
+| drawn core: DRC errors, LVS, area | 0, match | 0, match, 0.213 mm2 | | layout | met | CI de50111 |
+| wrong thermometer bits of the core after full-scale steps (project row) | 0 | 2 | tt, ss_cold, ss_hot | extracted | missed, pending | CI de50111 |
 | DNL and INL, narrow range | 0.75 and 0.6 LSB | | | model | not built | none |
 | model against transistors | 0.25 LSB | | | model | not built | none |
 | SNDR near Nyquist (stretch) | 23 dB | | | model | not built | none |
 | encoder testbench, reset test, routed slack and violations | 0 | | | logic | not built | none |
 
-"CI e291d8d" is the `signoff run signoff/lapseflash.toml` that .ci/run made on a fresh clone of commit e291d8d, whose circuits and benches are those of this revision. A run made just before it on the same circuits gave the same figures with the same seeds. The wake-up code itself is right and lasting 12 to 24 ns after release at every corner. The wake figure is set by the tail current of comparator 8, whose fold-sink bias charges slowly after release. The same node decays slowly after PD and keeps the power-down current over its limit at the end of the 200 ns power-down transient. The design notes (doc/design_notes.rst) give the block results, the failures met on the way and the attempts on every missed row.
+"CI de50111" is the .ci/run on a fresh clone of commit de50111, whose circuits, layout and benches are those of this revision. The wake-up code is right 16 to 36 ns after release at every corner. At ss the wake figure is set by the second-stage tail current of comparator 8, whose fold-sink bias follows a partly starved PMOS tail. The offset row is met by its sample set and not by a margin: other cuts that share every matched device read up to 4.53 mV (design notes, Offset against its limit). The design notes (doc/design_notes.rst) give the block results, the crossings, the failures met on the way and the attempts on every missed row. The design review (doc/design_review.rst) lists the cases found in the plan and in the design as built, with what covers each.
+
+The drawn core is 149.8 um by 1418.4 um (0.213 mm2): one column of 15 comparator slices above the ladder, with the two 8 pF MIM capacitors beside the first slices. The plot (doc/core_layout.png, made by scripts/layout_png.py from build/layout/core.gds) is turned a quarter, so the column runs from the ladder at the right to comparator 15 at the left.
+
+![Core layout](doc/core_layout.png)
 
 ## Ports
 
@@ -69,17 +81,22 @@ The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Mag
 
 ## CPU time
 
-ngspice analysis time of the run "CI e291d8d" on 8 cores (56 minutes of wall time), summed per bench as .ci/run prints it. CI is over its 30-minute aim, mostly because of the 360 offset runs and the ten whole-circuit ramps.
+ngspice analysis time of the run "CI de50111" on 8 cores (1352 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 9297 s the simulations take about 78 minutes on 2 cores, within the 120 minutes that a CI run may take. Each change that brought it down from 23,009 s is compared side by side in the design notes (CPU time).
 
-| Bench | Runs | CPU time |
-|---|---|---|
-| ramp | 10 | 8907 s |
-| offset | 360 | 6549 s |
-| wake | 12 | 4104 s |
-| step | 8 | 2215 s |
-| power | 2 | 1048 s |
-| powerdown | 2 | 186 s |
-| total | 394 | 23009 s |
+| Configuration | Bench | Runs | CPU time |
+|---|---|---|---|
+| core | core_step (extracted core) | 4 | 267 s |
+| lapseflash | ramp | 10 | 3940 s |
+| lapseflash | wake | 15 | 1648 s |
+| lapseflash | step | 8 | 1256 s |
+| lapseflash | offset | 360 | 1019 s |
+| lapseflash | power | 2 | 568 s |
+| lapseflash | memory | 2 | 316 s |
+| lapseflash | quiet | 1 | 91 s |
+| lapseflash | powerdown | 3 | 65 s |
+| lapseflash | clockwake | 4 | 63 s |
+| lapseflash, planted fault | clockwake | 4 | 64 s |
+| total | | 413 | 9297 s |
 
 ## Files
 
