@@ -394,8 +394,12 @@ reads 2 wrong bits at tt, ss_cold and ss_hot (bit 1 at the first edge after each
 step) and none at ff_hot, against none at every corner on the schematic. Removing the
 wiring capacitance of the taps, or of the tail nodes sn and sp, cures it in simulation,
 while removing only tap-to-tap or only tap-to-comparator coupling does not. VIN carries
-278 fF of wire against the 40 fF that circuits/core.py estimates. A denser slice is the
-fix, and until then the whole-circuit rows still run on the schematic core.
+278 fF of wire against the 40 fF that circuits/core.py estimates. With the core listed
+as a leaf cell of signoff/lapseflash.toml, so that signoff simulates its extraction, the
+step bench at tt in the narrow range (a trial outside CI) reads a code error of 1.1 LSB
+against the limit of 1 LSB, a lag of 0.53 LSB and a tap 8 residual of 0.66 LSB, in 224 s
+of CPU against 157 s on the schematic core. A denser slice is the fix, and until then the
+whole-circuit rows still run on the schematic core.
 
 Crossings
 ---------
