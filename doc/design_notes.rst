@@ -266,9 +266,8 @@ pair's source voltage, so XPB starves with XPT where XPT leaves saturation at ss
 cascode gate has a small branch of its own (XPC, XCB and XCD), so it no longer follows the
 sink bias down at the high taps, and the fold nodes stay between 0.3 and 0.46 V at ss_cold.
 With the stand-in bias of ``make preamp`` at ss_cold the second-stage tail's smallest drain
-margin went from 38 mV to 254 mV. XPR costs the tap some charge at every step, through the
-PMOS tail gate that the pair's source kicks, and the step residual of tap 8 rose from 0.25
-to 0.41 LSB at tt (step bench, narrow range, lag 0.36 LSB against the step_lag row's
+margin went from 38 mV to 254 mV. XPR's gate sits on the tap, and the step residual of
+tap 8 rose from 0.25 to 0.41 LSB at tt (step bench, narrow range, lag 0.36 LSB against the step_lag row's
 0.68 LSB).
 
 Wake-up from the idle state, ``signoff sim signoff/lapseflash.toml wake`` on this revision
@@ -304,7 +303,7 @@ PMOS tail that is partly starved at mid-scale taps, and a starved diode charges 
 tap 2 at ff_hot the code is the later one. Every comparator pushes charge of one sign into
 its tap when it wakes, and in the narrow range that charge leaves the 8 pF end capacitors
 only through the 8R segments, with a time constant of about 50 ns. An intermediate cut with
-XPR's drain on the cascode node pushed more charge and read 40.1 ns at tt and tap 2.
+XPR's drain on the cascode node read 40.1 ns at tt and tap 2.
 
 After a PD pulse of 3, 6 or 14 ns while converting (wake_short_pd row, tap 8), the
 discharged window gives 28.2, 26.6 and 24.8 ns at tt. At ss_hot a 3 ns pulse gave
