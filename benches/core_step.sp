@@ -60,7 +60,7 @@ xbias ibias_line pd vbn vbp vsw vdda 0 bias
 xdut vin refp refn narrow clkc vbn vbp vsw t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + vdda vddd 0 core
 
-* ENCODER INPUT LOADS
+* ONE GATE INPUT ON EACH T
 xload1 nl1 t1 vddd vddd 0 sg13g2_nand2_1
 xload2 nl2 t2 vddd vddd 0 sg13g2_nand2_1
 xload3 nl3 t3 vddd vddd 0 sg13g2_nand2_1

@@ -405,8 +405,9 @@ Crossings
 
 ``make crossings`` runs the shortest bench of every block once at ss, 1.08 V and -20 C
 (ss_cold), at ff, 1.08 V and 100 C (ff_hot_low), and with passives against transistors
-(ff with rppd and MIM at wcs, ss with them at bcs), against the limits of the block sweeps.
-It is not part of CI. Its run on this revision:
+(ff with rppd and MIM at wcs, ss with them at bcs, both at 1.08 V and 100 C), against the
+limits of the block sweeps. The ss_cold crossing is the sign-off corner of that name. It is
+not part of CI. Its run on this revision:
 
 .. list-table::
    :header-rows: 1
