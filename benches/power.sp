@@ -16,7 +16,8 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-.option method=gear reltol=2e-3 klu
+* On the extracted core reltol 2e-3 stopped with a time step too small at tt, which 1e-3 passes.
+.option method=gear reltol=1e-3 klu
 .tran 400p {settle + window}
 
 .control

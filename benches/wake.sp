@@ -33,18 +33,19 @@ vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 .option method=gear reltol=1e-3 klu rshunt=1e12
 .tran 100p {release + 60n}
 
+* Comparator 8's nets go by their names in the core's flat extraction.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(xdut.clkd) v(d0) v(d1) v(d2) v(d3) v(ibias) v(xdut.vbn) v(xdut.vbp) v(vdda) v(narrow) v(vin_source) v(xdut.xcore.xcmp8.outp) v(xdut.xcore.xcmp8.outn)
+save v(pd) v(xdut.clkd) v(d0) v(d1) v(d2) v(d3) v(ibias) v(xdut.vbn) v(xdut.vbp) v(vdda) v(narrow) v(vin_source) v(xdut.xcore.xcmp8_outp) v(xdut.xcore.xcmp8_outn)
 run
 rusage time
 let clkd = v(xdut.clkd)
 let ibias = v(ibias)
 let vbn_gs = v(xdut.vbn)
 let vbp_gs = v(vdda) - v(xdut.vbp)
-let tail_drop = 2*v(vdda) - v(xdut.xcore.xcmp8.outp) - v(xdut.xcore.xcmp8.outn)
+let tail_drop = 2*v(vdda) - v(xdut.xcore.xcmp8_outp) - v(xdut.xcore.xcmp8_outn)
 meas tran ibias_release_v find v(ibias) at=$&release_time
 wrdata wake.dat v(pd) clkd v(d0) v(d1) v(d2) v(d3) ibias vbn_gs vbp_gs tail_drop v(narrow) v(vin_source)
 
@@ -58,7 +59,7 @@ let clkd = v(xdut.clkd)
 let ibias = v(ibias)
 let vbn_gs = v(xdut.vbn)
 let vbp_gs = v(vdda) - v(xdut.vbp)
-let tail_drop = 2*v(vdda) - v(xdut.xcore.xcmp8.outp) - v(xdut.xcore.xcmp8.outn)
+let tail_drop = 2*v(vdda) - v(xdut.xcore.xcmp8_outp) - v(xdut.xcore.xcmp8_outn)
 wrdata wake_reference.dat v(pd) clkd v(d0) v(d1) v(d2) v(d3) ibias vbn_gs vbp_gs tail_drop v(narrow) v(vin_source)
 .endc
 .end

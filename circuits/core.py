@@ -4,8 +4,10 @@ from pathlib import Path
 
 COMPARATORS = 15
 
-# Estimated at 0.1 fF/um from the floorplan: slices at a 24 um pitch in one
+# Estimated at 0.1 fF/um from the first floorplan: slices at a 24 um pitch in one
 # column of 360 um, ladder stripes beside their comparators, MIM over the array.
+# The drawn core is far larger, and the sign-off benches simulate its extraction
+# in place of this netlist.
 SHARED_WIRES = {"vin": "40f", "clkc": "40f", "vbn": "40f", "vbp": "40f", "vsw": "40f", "top": "5f", "bot": "5f"}
 SLICE_WIRES = {"tap": "2f", "t": "5f", "tb": "2f"}
 

@@ -370,35 +370,79 @@ two-stage preamplifier has (39 fF at most), and the second may also need a faste
 Drawn core
 ----------
 
-layout/core.tcl draws the core in Magic from the kit's device generators: the ladder's 34
-rppd units in one row and one orientation, with a dummy between the string and each
-segment, the range switches and the two 8 pF MIM capacitors below, and 15 comparator slices
-stacked above at one pitch. Every device of a slice comes from circuits/comparator.sp
-through a placement table, and the script fails if one is left unplaced. The input pairs
-are single fingers in A B B A order with a shorted dummy at each end, in their own wells;
-the sinks are eight fingers in A B B A A B B A order with dummies; the loads lie in one
-orientation but end to end, without dummies. Taps and VIN cross CLKC but never run beside
-it (0.056 fF from CLKC to a tap, about 0.06 LSB), and a VSS track between the tap and VIN
-tracks cut their coupling from 12 fF to 0.2 fF a comparator. Neighbouring tap wires still
-run side by side for up to 1 mm, with up to 72 fF between them.
+layout/core.tcl draws the core in Magic from the kit's device generators. The 15 comparator
+slices stand in one column at a pitch of 93.6 um, and the 16 units of the core string stand
+in a column beside them, one unit a slice and all in one orientation, with a dummy on TOP
+and one on BOT at its ends. Each string node is a 2 um Metal4 wire from head to head, and
+tap k leaves it on a 2.1 um stub to comparator k, so no tap runs beside another tap, CLKC
+or VIN. Both 8R segments, the range switches and the inverter sit in one block under
+slice 1, where the references enter. TOP returns to that block on a 3 um TopMetal1 wire,
+about 19 ohm with its vias, and every unit carries the same 22 ohm of heads and node wire,
+under 0.02 LSB in all. The two 8 pF MIM capacitors lie over comparators 3 and 13.
 
-The core measures 149.8 um by 1418.4 um (0.213 mm2, slice 112.9 um by 91.3 um). It has zero
+Every device of a slice comes from circuits/comparator.sp through a placement table, and
+the script fails if one is left unplaced. The input pairs are single fingers in A B B A
+order with a shorted dummy at each end, in their own wells, and the sinks are eight fingers
+in A B B A A B B A order with dummies. The rows run from the PMOS pair and the fold sinks
+through the NMOS pair and the second stage to the loads and the latch, so that the fast
+nets cross one channel. Sources on a row's own body join its tie strip on Metal2, and the
+fast nets take the tracks nearest their rows. VIN's shared riser is on Metal5 with nothing
+beside it, and its tracks in each slice pass under CLKC's riser on Metal2. A VSS track
+between the tap and VIN tracks keeps their coupling at 0.2 fF a comparator, and CLKC
+couples under 0.06 fF into any tap.
+
+The core measures 94.7 um by 1443.9 um (0.137 mm2, slice 67.9 um by 93.6 um). It has zero
 DRC errors in the kit's deck and matches its schematic (``signoff run signoff/core.toml``),
 and scripts/layout_rules.py finds no LU.b or wide-metal spacing violation (693 N+ areas,
-107 ties). Magic's extraction holds 7.8 pF of wiring. Each rppd body sits on a node of its
-own in the extraction, so only the model's body capacitance is counted.
+122 ties). Each rppd body sits on a node of its own in the extraction, so only the model's
+body capacitance is counted. The extraction of this layout carries 6.0 pF of wiring, and
+the table gives the nets that set the comparator's speed, for comparator 8 and for the
+shared lines, against the first drawn core (ladder in one row under the slices).
 
-The core_step row runs the extracted core alone with full-scale steps through 1 kohm. It
-reads 2 wrong bits at tt, ss_cold and ss_hot (bit 1 at the first edge after each falling
-step) and none at ff_hot, against none at every corner on the schematic. Removing the
-wiring capacitance of the taps, or of the tail nodes sn and sp, cures it in simulation,
-while removing only tap-to-tap or only tap-to-comparator coupling does not. VIN carries
-278 fF of wire against the 40 fF that circuits/core.py estimates. With the core listed
-as a leaf cell of signoff/lapseflash.toml, so that signoff simulates its extraction, the
-step bench at tt in the narrow range (a trial outside CI) reads a code error of 1.1 LSB
-against the limit of 1 LSB, a lag of 0.53 LSB and a tap 8 residual of 0.66 LSB, in 224 s
-of CPU against 157 s on the schematic core. A denser slice is the fix, and until then the
-whole-circuit rows still run on the schematic core.
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First drawn core
+     - This core
+   * - VIN, whole core
+     - 278 fF
+     - 222 fF
+   * - CLKC, whole core
+     - 266 fF
+     - 202 fF
+   * - VBN, whole core
+     - 683 fF
+     - 575 fF
+   * - tap 8
+     - 114 fF, 80 fF of it to taps 7 and 9
+     - 31 fF
+   * - outp, outn
+     - 18.7, 15.3 fF
+     - 11.5, 11.8 fF
+   * - gain nodes midn, midp
+     - 18.9, 22.8 fF
+     - 13.1, 13.5 fF
+   * - fold nodes foldn, foldp
+     - 23.1, 23.7 fF
+     - 15.4, 16.3 fF
+   * - tails sn, sp
+     - 25.7, 24.4 fF
+     - 10.9, 16.4 fF
+
+The first drawn core read 2 wrong bits in the core_step row at tt, ss_cold and ss_hot (bit 1
+at the first edge after each falling step). The local taps alone did not cure it: with them
+the tap and VIN waveforms at tt moved by a few tenths of a mV. The MIM plates did, because
+a plate adds 2 to 6 fF to every node of the slice under it, and comparators 1 and 15 have
+only half an LSB of overdrive at the first decision after a full-scale step. With the
+plates over comparators 1 and 2, bit 1 failed; with one at each end, bits 1 and 15 failed;
+over comparators 3 and 13, tt and ss_cold read no wrong bit. At ss_hot bit 1 still failed
+while VIN was 12 to 15 mV from its final value at that edge, and the shorter slice wiring
+above brought it to no wrong bit at every corner.
+
+VIN's wiring is mostly fringe to the substrate and wells, 52 to 65 aF/um for an isolated
+0.2 um wire, so its 1.3 mm riser alone holds 67 fF. A slice of half today's height is what
+would bring VIN near the 40 fF of the first floorplan.
 
 Crossings
 ---------
@@ -691,6 +735,70 @@ machine loaded with other runs, so the time points are the steadier measure.
        instead of 40
      - 120 ns simulated a run
      - 108 ns simulated a run
+
+With the core listed as a leaf cell, every whole-circuit bench simulates its extraction:
+1319 MOS devices in the core against 861 in the schematic (the split fingers and 90 shorted
+dummies of the matched devices), and about 5900 wiring capacitors. Device evaluation is
+about 90% of the analysis time, and the encoder's 19 flip-flops and their gates add about
+700 devices on top, so a run of the extracted core takes about 1.4 times as long. The
+trials below ran on the extracted core (``signoff sim`` with the core listed), in the
+layout of this revision or the one before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before
+     - After
+   * - ramp, tt narrow and ss_hot wide
+     - reltol 4e-3 instead of 2e-3
+     - 558 and 537 s
+     - 413 and 373 s, every transition the same at tt and one (transition 13) a sample
+       apart at ss_hot. Not adopted: the whole run stopped with a time step too small at
+       ss_hot narrow, where 2e-3 (576 s) and 1e-3 (668 s) give the same transitions
+   * - ramp, tt, narrow
+     - trtol 15 and 30 instead of 7
+     - 558 s
+     - 405 s with the same transitions at 15, a time step too small at 30. Not adopted:
+       trtol 15 stopped the step bench at tt
+   * - ramp, tt, narrow
+     - 1 ns step cap instead of 400 ps
+     - 9,995 time points
+     - 10,017 time points. Not adopted
+   * - step, tt, narrow
+     - reltol 2e-3 instead of 1e-3
+     - 215 s, lag 0.5208 LSB, largest error 2.1 LSB
+     - 186 s, lag 0.5202 LSB, largest error 2.1 LSB, tap residuals within 0.001 LSB.
+       Not adopted, because 4e-3 stopped at tt with a time step too small
+   * - power, tt, narrow
+     - reltol 1e-3 instead of 2e-3
+     - stopped at 91 ns with a time step too small, and so did gmin 1e-10, rshunt 1e12,
+       itl4 40, trapezoidal integration and the sparse solver
+     - passes, as do 5e-4 and abstol 1e-10 (chgtol 1e-16 passes with three times the time
+       points). 4e-3 passed narrow and stopped wide. Adopted
+   * - memory, ff_hot
+     - reltol 4e-3 instead of 2e-3
+     - 176 s, 1.78 mV
+     - 141 s, 0.90 mV, one resolution step (0.88 mV) apart and equal to the schematic's.
+       Not adopted
+   * - wake, tt and ss_hot, tap 8
+     - reltol 4e-3 instead of 1e-3 (tt), then a 400 ps step cap instead of 100 ps (ss_hot)
+     - 133 s, 46.915 ns; 98 s, 48.28 ns
+     - 90 s, 46.915 ns; 88 s, 48.20 ns, within the 80 ps grid of the bias figure. Not
+       adopted: on the final layout the 3 ns pulse stopped with a time step too small
+   * - offset, tt, 0.2 and 0.6 V, 10 samples
+     - reltol 1e-3 instead of 1e-4
+     - sigma 3.39 and 3.07 mV
+     - one sample stopped with a time step too small. Not adopted
+
+Every stop was a Newton failure at the first point after a large accepted step across a
+latch's decision, at the same time whatever gmin, shunt, solver or integration method. SG13G2
+devices are known to stop ngspice this way, and tighter tolerances are the usual cure. Looser
+tolerances move those points, and a stop on one run of a row fails the whole run, so every
+bench keeps the tolerance of the schematic run except the power bench, which needed a tighter
+one. A retry at reltol 1e-3 inside the deck after a stop was tried and dropped, because the
+stop's message still marks the run as failed.
 
 The first step figures are from the comparator before XPR. The second step figures, the
 first power figures and the offset figures are from the cut with XPR's drain on the cascode

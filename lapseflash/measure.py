@@ -277,14 +277,22 @@ def wake_figures(record, reference, vdd, narrow, vin_final, bias_names):
     for name in bias_names:
         final = cycle_mean(ref_time, reference[name], period)[1][-1]
         grid, mean = cycle_mean(time, record[name], period)
-        bias_time = max(bias_time, settle_time(grid, mean, final, release))
+        try:
+            bias_time = max(bias_time, settle_time(grid, mean, final, release))
+        except RecordError:
+            bias_time = None
+            break
 
-    return {
-        "wake_ns": (max(code_time, bias_time) - release) * 1e9,
+    figures = {
         "code_ns": (code_time - release) * 1e9,
-        "bias_ns": (bias_time - release) * 1e9,
         "held_code": int(held),
         "reference_code": expected,
         "reference_error_lsb": reference_error,
         "clkd_edges_in_pd": len(before),
     }
+    # A line still outside its band at the end of the record leaves the wake-up
+    # time without a value, and the other figures stand.
+    if bias_time is not None:
+        figures["wake_ns"] = (max(code_time, bias_time) - release) * 1e9
+        figures["bias_ns"] = (bias_time - release) * 1e9
+    return figures

@@ -1,33 +1,32 @@
-# Reference ladder: 34 rppd units in one row, the range switches and the end capacitors.
+# Reference ladder: the core string in a column beside the comparators, the
+# segments and range switches in a block below it, and the end capacitors.
 
 namespace eval ladder {
     variable unit {w 2 l 7.5 m 1 nx 1 bar 0 guard 0 vias 0}
+    variable wire 2.0          ;# Metal4 of the string's nodes
 }
 
-# Via stack from a top-plate wire down to the Metal4 riser at rx
-proc ladder::drop {rx y} {
-    place::rect metal5 [expr {$rx - 0.5}] [expr {$y - 0.5}] [expr {$rx + 0.5}] [expr {$y + 0.5}]
-    place::rect via5 [expr {$rx - 0.31}] [expr {$y - 0.31}] [expr {$rx + 0.31}] [expr {$y + 0.31}]
-    place::via 4 $rx $y
+# Via stack from a top-plate wire down to Metal4 at (x, y), with a cut of Via4
+# at each offset {dx dy}
+proc ladder::drop {x y {cuts {{0 0}}}} {
+    lassign [place::extent [lmap cut $cuts {concat $cut $cut}]] x1 y1 x2 y2
+    place::rect metal5 [expr {$x + $x1 - 0.5}] [expr {$y + $y1 - 0.5}] [expr {$x + $x2 + 0.5}] [expr {$y + $y2 + 0.5}]
+    place::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    foreach cut $cuts {
+        lassign $cut dx dy
+        place::via 4 [expr {$x + $dx}] [expr {$y + $dy}]
+    }
 }
 
-# DEVICE TABLE
-# Units from the refn end to the refp end. The dummies sit between the core
-# string and the segments, so that every core unit has a like neighbour.
-proc ladder::units {} {
+# SEGMENTS
+# Units from the refn end to the refp end, so that bot and top meet in the middle.
+proc ladder::segments {} {
     set names {}
     for {set k 8} {$k >= 1} {incr k -1} {
         set inner [expr {$k == 1 ? "bot" : "lower[expr {$k - 1}]"}]
         set outer [expr {$k == 8 ? "refn" : "lower$k"}]
         lappend names [list xlower$k $inner $outer]
     }
-    lappend names {xdummybottom bot bot}
-    for {set k 1} {$k <= 16} {incr k} {
-        set low [expr {$k == 1 ? "bot" : "tap[expr {$k - 1}]"}]
-        set high [expr {$k == 16 ? "top" : "tap$k"}]
-        lappend names [list xunit$k $low $high]
-    }
-    lappend names {xdummytop top top}
     for {set k 8} {$k >= 1} {incr k -1} {
         set inner [expr {$k == 8 ? "top" : "upper$k"}]
         set outer [expr {$k == 1 ? "refp" : "upper[expr {$k - 1}]"}]
@@ -56,77 +55,85 @@ proc ladder::pmos {} {
     }
 }
 
-# END CAPACITORS
-# Two 73 um MIMs side by side from (x0, y0), bottom plates joined on Metal5 and
-# tied to the vss riser. Each top plate leaves on TopMetal1 to the north and
-# drops through TopVia1 and Via4 onto the riser of its net. Returns the riser
-# points {net y} to add.
-proc ladder::capacitors {x0 y0 risers {nets {top bot}}} {
-    set side 73.0
-    set plate [expr {$side / 2 + 0.6}]
-    set cell [place::cell cap_cmim [list w $side l $side wmax 80 lmax 80]]
-    set points {}
-    set centres {}
-    foreach net $nets index {0 1} {
-        set cx [expr {$x0 + $plate + $index * ($side + 2.0)}]
-        set cy [expr {$y0 + $plate}]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent [place::snap $cx]um [place::snap $cy]um
-        lappend centres $cx
-    }
-    lassign $centres left right
-    # Bottom plates and their tie to vss
-    place::rect metal5 [expr {$left + $plate - 0.1}] [expr {$y0}] [expr {$right - $plate + 0.1}] [expr {$y0 + 2 * $plate}]
-    set tab [expr {$y0 + 4.0}]
-    set vss [dict get $risers vss]
-    place::horizontal metal5 $tab [expr {$vss - 0.3}] [expr {$left - $plate + 0.1}] 1.0
-    place::via 4 $vss $tab
-    lappend points vss $tab
-    # Top plates
-    foreach net $nets cx $centres index {0 1} {
-        set rx [dict get $risers $net]
-        set y [expr {$y0 + 2 * $plate + 3.0 + $index * 4.0}]
-        place::vertical metal6 $cx [expr {$y0 + $plate}] [expr {$y + 0.82}] 1.64
-        place::horizontal metal6 $y [expr {$rx - 0.82}] $cx 1.64
-        ladder::drop $rx $y
-        lappend points $net $y
-    }
-    return $points
+# CORE STRING
+
+# Length of one unit's poly
+proc ladder::length {} {
+    variable unit
+    lassign [place::extent [place::shapes [place::cell rppd $unit] poly]] x1 low x2 high
+    return [expr {$high - $low}]
 }
 
-# The same two capacitors stacked over the comparators, with the MIM's west
-# edge at x0. The joined bottom plates reach west over the vss riser at vss_x
-# and drop onto it; the top plates leave west on TopMetal1 to the ladder's
-# risers in spans. Returns the points {net y} that the risers must reach.
-proc ladder::stacked {x0 y0 spans vss_x {nets {top bot}}} {
+# Head contact up to Metal4, three cuts a level
+proc ladder::head {x y} {
+    place::rect metal1 [expr {$x - 0.98}] [expr {$y - 0.2}] [expr {$x + 0.98}] [expr {$y + 0.2}]
+    foreach layer {metal2 metal3} {
+        place::rect $layer [expr {$x - 0.95}] [expr {$y - 0.2}] [expr {$x + 0.95}] [expr {$y + 0.2}]
+    }
+    foreach dx {-0.6 0 0.6} {
+        foreach level {1 2 3} { place::via $level [expr {$x + $dx}] $y }
+    }
+}
+
+# Units xunit1 to xunit16 up a column at x, one a pitch, unit k with its top
+# end at y1 + (k - 1) pitch, and a dummy at each end, gap beyond the last
+# unit. Each node of the string is one Metal4 wire from head to head.
+# Returns node -> {low high} of those wires.
+proc ladder::column {x y1 pitch gap} {
+    variable unit
+    variable wire
+    set cell [place::cell rppd $unit]
+    lassign [place::extent [place::shapes $cell poly]] x1 low x2 high
+    set length [expr {$high - $low}]
+    set reach [expr {[lindex [place::extent [place::shapes $cell polycont]] 3] - 0.08}]
+    set tops {}
+    lappend tops [expr {$y1 - $length - $gap}]
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend tops [expr {$y1 + ($k - 1) * $pitch}]
+    }
+    lappend tops [expr {$y1 + 15 * $pitch + $gap + $length}]
+    set heads {}
+    foreach top $tops {
+        set centre [place::snap [expr {$top - $high}]]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${x}um ${centre}um
+        set upper [expr {$centre + $reach}]
+        set lower [expr {$centre - $reach}]
+        ladder::head $x $upper
+        ladder::head $x $lower
+        lappend heads [list $lower $upper]
+    }
+    set nodes {}
+    dict set nodes bot [list [lindex $heads 0 0] [lindex $heads 1 0]]
+    for {set k 1} {$k <= 15} {incr k} {
+        dict set nodes tap$k [list [lindex $heads $k 1] [lindex $heads [expr {$k + 1}] 0]]
+    }
+    dict set nodes top [list [lindex $heads 16 1] [lindex $heads 17 1]]
+    dict for {net span} $nodes {
+        lassign $span a b
+        place::vertical metal4 $x [expr {$a - 0.2}] [expr {$b + 0.2}] $wire
+    }
+    return $nodes
+}
+
+# END CAPACITORS
+# One 73 um MIM with its west edge at x0 and its south edge at y0, over the
+# comparators. The bottom plate drops at each of drops {x y} onto a vss track
+# of Metal3 below. Returns the centre, where the top plate is met on TopMetal1.
+proc ladder::capacitor {x0 y0 drops} {
     set side 73.0
     set plate [expr {$side / 2 + 0.6}]
     set cell [place::cell cap_cmim [list w $side l $side wmax 80 lmax 80]]
-    set cx [expr {$x0 + $side / 2}]
-    set points {}
-    set centres {}
-    foreach net $nets index {0 1} {
-        set cy [expr {$y0 + $plate + $index * ($side + 2.0)}]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent [place::snap $cx]um [place::snap $cy]um
-        lappend centres $cy
+    set cx [place::snap [expr {$x0 + $side / 2}]]
+    set cy [place::snap [expr {$y0 + $plate}]]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    place::rect metal5 [expr {$cx - $plate}] [expr {$cy - $plate}] [expr {$cx + $plate}] [expr {$cy + $plate}]
+    if {[llength $drops] == 0} { error "the plate at $x0 $y0 has no vss track below it" }
+    foreach drop $drops {
+        lassign $drop x y
+        place::via 3 $x $y
+        place::lift $x $y
     }
-    lassign $centres low high
-    # Bottom plates, joined and widened west over the vss riser
-    place::rect metal5 [expr {$vss_x - 0.4}] [expr {$low - $plate}] [expr {$cx + $plate}] [expr {$high + $plate}]
-    foreach cy $centres {
-        foreach dy {-20 0 20} {
-            place::via 4 $vss_x [expr {$cy + $dy}]
-            lappend points vss [expr {$cy + $dy}]
-        }
-    }
-    # Top plates
-    foreach net $nets cy $centres {
-        set rx [lindex [dict get $spans $net] 0]
-        set y [expr {$cy + 10.0}]
-        place::horizontal metal6 $y [expr {$rx - 0.82}] $cx 1.64
-        ladder::drop $rx $y
-        lappend points $net $y
-    }
-    return $points
+    return [list $cx $cy]
 }

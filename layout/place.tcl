@@ -13,10 +13,16 @@ namespace eval place {
     variable riser_tail {}         ;# and those that come last, at the outer edge
     variable riser_spans {}        ;# net -> {x low high points} of the last block's risers
     variable inline_ports {}       ;# ports whose risers may stand among the devices
-    variable riser_space {}        ;# net -> more room on both sides of its riser
+    variable riser_space {}        ;# net -> more room on both sides of its riser, or {inner outer}
     variable dry 0                 ;# set while a block is laid out without drawing
     variable shield {}             ;# {net shielded...}: a track of net between those nets in a channel
     variable spaced {}             ;# nets whose tracks have no neighbour
+    variable busy {}               ;# nets packed first, on the tracks nearest the row
+    variable upper {}              ;# nets whose risers run on Metal5
+    variable under {}              ;# nets whose tracks pass under the edge risers on Metal2
+    variable tracks {}             ;# net -> {y x1 x2} of every track of the last block
+    variable base 0.0              ;# bottom of the lowest row
+    variable strapped 0            ;# body terminals join their tie strip, not a track
     variable cells {}          ;# generator call -> cell name
     variable folder [file normalize build/layout/cells]
 }
@@ -118,8 +124,9 @@ proc place::footprint {device} {
         foreach strip [strips [shapes $cell {ndiffc pdiffc}]] {
             lassign $strip x1 y1 x2 y2
             set net [expr {$index % 2 ? $source : $drain}]
-            # The via's pad keeps below the top of the contact, clear of the gate's Metal1.
-            set y [expr {min(($y1 + $y2) / 2.0, $y2 + 0.04 - 0.15, $gy1 - 0.2 - 0.15)}]
+            # The via sits at the top of the contact, clear of the gate's Metal1,
+            # which keeps the Metal2 lift over the device short.
+            set y [expr {min($y2 + 0.04 - 0.15, $gy1 - 0.2 - 0.15)}]
             lappend terminals [list $net [expr {($x1 + $x2) / 2.0}] $y diffusion]
             incr index
         }
@@ -197,6 +204,13 @@ proc place::paint_vias {} {
         rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
     set vias {}
+}
+
+# Metal4 pad and Via4 from a track's Via3 up to a Metal5 riser at (x, y). The
+# pad is 0.8 um long for the minimum area of Metal4.
+proc place::lift {x y} {
+    vertical metal4 $x [expr {$y - 0.4}] [expr {$y + 0.4}]
+    via 4 $x $y
 }
 
 proc place::vertical {layer x y1 y2 {width 0.2}} {
@@ -278,6 +292,11 @@ proc place::channel {terminals bottom risers} {
             dict set spans $net [list [expr {min($x1, $rx)}] [expr {max($x2, $rx)}]]
         }
     }
+    # Tracks are long enough for the minimum area of Metal3.
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        if {$x2 - $x1 < 0.5} { dict set spans $net [list $x1 [expr {$x1 + 0.5}]] }
+    }
     # The shield track runs from its riser as far as the furthest shielded
     # track. Its riser stands between theirs, so it is packed between them.
     variable shield
@@ -292,11 +311,19 @@ proc place::channel {terminals bottom risers} {
         }
         dict set spans $net [list $rx $x2]
     }
-    # Left-edge packing of the spans onto tracks. A spaced net keeps the
-    # tracks on either side of its own empty along its span.
+    # Left-edge packing of the spans onto tracks, the busy nets first, so that
+    # they take the tracks nearest the row. A spaced net keeps the tracks on
+    # either side of its own empty along its span.
     variable spaced
+    variable busy
     set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]]
-    set ends {}
+    # A channel with a shielded net is packed in x order alone, which keeps
+    # the shield's track between theirs.
+    if {[llength $shielded] == 0} {
+        set order [concat [lmap span $order {expr {[lindex $span 0] in $busy ? $span : [continue]}}] \
+            [lmap span $order {expr {[lindex $span 0] in $busy ? [continue] : $span}}]]
+    }
+    set used {}
     set tracks {}
     foreach span $order {
         lassign $span net x1 x2
@@ -305,19 +332,34 @@ proc place::channel {terminals bottom risers} {
         for {set index 0} {$slot < 0} {incr index} {
             set clear 1
             for {set near [expr {$index - $wide}]} {$near <= $index + $wide} {incr near} {
-                if {$near >= 0 && $near < [llength $ends] && [lindex $ends $near] + 0.6 >= $x1} { set clear 0 }
+                if {$near < 0 || $near >= [llength $used]} { continue }
+                foreach taken [lindex $used $near] {
+                    lassign $taken a b
+                    if {$b + 0.6 >= $x1 && $a - 0.6 <= $x2} { set clear 0 }
+                }
             }
             if {$clear} { set slot $index }
         }
-        while {[llength $ends] <= $slot + $wide} { lappend ends -1e9 }
+        while {[llength $used] <= $slot + $wide} { lappend used {} }
         for {set near [expr {max(0, $slot - $wide)}]} {$near <= $slot + $wide} {incr near} {
-            lset ends $near [expr {max([lindex $ends $near], $x2)}]
+            lset used $near [concat [lindex $used $near] [list [list $x1 $x2]]]
         }
         set y [snap [expr {$bottom + 0.4 + $slot * $pitch}]]
         dict set tracks $net [list $y $x1 $x2]
     }
+    # An underpass leaves its riser on Metal2 and rises to Metal3 just inside
+    # the innermost edge riser, so that it meets no riser on the adjacent layer.
+    variable under
     dict for {net track} $tracks {
         lassign $track y x1 x2
+        if {$net in $under && [dict exists $risers $net]} {
+            set rx [dict get $risers $net]
+            set x1 [expr {[tcl::mathfunc::max {*}[lmap {other x} $risers {expr {$x < 0 ? $x : [continue]}}]] + 1.0}]
+            horizontal metal2 $y $rx $x1
+            horizontal metal3 $y [expr {$rx - 0.375}] [expr {$rx + 0.375}]
+            via 2 $rx $y
+            via 2 $x1 $y
+        }
         horizontal metal3 $y [expr {$x1 - 0.145}] [expr {$x2 + 0.145}]
         if {[dict exists $risers $net]} {
             via 3 [dict get $risers $net] $y
@@ -329,8 +371,28 @@ proc place::channel {terminals bottom risers} {
         vertical metal2 $x [expr {$y - 0.145}] [expr {$ty + 0.145}]
         via 2 $x $ty
     }
-    set top [expr {$bottom + 0.4 + [llength $ends] * $pitch + 0.2}]
+    set top [expr {$bottom + 0.4 + [llength $used] * $pitch + 0.2}]
     return [list $top $tracks]
+}
+
+# Terminals of net joined on Metal2 straight to the tie strip at y, so that
+# they take no track. Returns the other terminals.
+proc place::strap {terminals net y} {
+    variable strapped
+    if {!$strapped} { return $terminals }
+    set rest {}
+    foreach terminal $terminals {
+        lassign $terminal name x ty
+        if {$name ne $net} {
+            lappend rest $terminal
+            continue
+        }
+        vertical metal2 $x [expr {min($ty, $y) - 0.145}] [expr {max($ty, $y) + 0.145}]
+        # The strip can end short of the last gate's via, so Metal1 reaches back to it.
+        horizontal metal1 $y [expr {$x - 0.6}] $x 0.3
+        via 1 $x $y
+    }
+    return $rest
 }
 
 # A substrate or well tie strip from x1 to x2 centred on y, tied on Metal1 to
@@ -356,8 +418,9 @@ proc place::label_on {layer x y name} {
 
 # BLOCKS
 
-# Draws a block into the cell being edited. rows are {kind well devices}, from
-# the bottom, with kind n, p or r (resistors on the substrate). ports get a
+# Draws a block into the cell being edited. rows are {kind well devices
+# orientation indent}, from the bottom, with kind n, p or r (resistors on the
+# substrate), and indent the start of an n or r row. ports get a
 # label on their riser; through lists nets whose risers run from 0 to height.
 # Returns {width height risers}.
 proc place::block {rows ports {through {}} {height 0}} {
@@ -422,10 +485,11 @@ proc place::block {rows ports {through {}} {height 0}} {
             dict set risers $net [dict get $inline $net]
             continue
         }
-        set extra [expr {[dict exists $riser_space $net] ? [dict get $riser_space $net] : 0.0}]
-        set x [expr {$x - $extra}]
+        set room [expr {[dict exists $riser_space $net] ? [dict get $riser_space $net] : 0.0}]
+        lassign [concat $room $room] inner outer
+        set x [expr {$x - $inner}]
         dict set risers $net [snap $x]
-        set x [expr {$x - $riser_pitch - $extra}]
+        set x [expr {$x - $riser_pitch - $outer}]
     }
     lassign [lay $rows $risers] y width reach found
     if {$height > $y} { set y $height }
@@ -436,16 +500,21 @@ proc place::block {rows ports {through {}} {height 0}} {
 # Lays out the rows from y = 0 with the risers given. Returns {top width reach
 # terminals}, reach as net -> track heights, terminals as one list a row.
 proc place::lay {rows risers} {
+    variable tracks
+    variable base
+    set tracks {}
     set found {}
     set reach {}
-    set y 0.0
+    set y $base
     set width 0.0
     foreach row $rows {
-        lassign $row kind well devices orientation
+        lassign $row kind well devices orientation indent
         if {$orientation eq ""} { set orientation 0 }
+        if {$indent eq ""} { set indent 0.0 }
         if {$kind eq "p"} {
             lassign [row $devices 0.0 [expr {$y + 0.8}] p $well $orientation] top terminals right
             set strip [expr {$top + 0.8}]
+            set terminals [strap $terminals $well $strip]
             tie p -0.4 $right $strip [dict get $risers $well]
             rect nwell -0.8 $y [expr {$right + 0.6}] [expr {$strip + 0.6}]
             set netted [list $well $strip]
@@ -458,15 +527,17 @@ proc place::lay {rows risers} {
             set netted [list $well $strip]
         } else {
             set strip [expr {$y + 0.4}]
-            lassign [row $devices 0.0 [expr {$strip + 0.8}] $kind "" $orientation] top terminals right
+            lassign [row $devices $indent [expr {$strip + 0.8}] $kind "" $orientation] top terminals right
+            set terminals [strap $terminals vss $strip]
             tie n -0.4 $right $strip [dict get $risers vss]
             set netted [list vss $strip]
             set top [expr {$top + 0.4}]
         }
         set width [expr {max($width, $right)}]
-        lassign [channel $terminals $top $risers] y tracks
-        dict for {net track} $tracks {
+        lassign [channel $terminals $top $risers] y laid
+        dict for {net track} $laid {
             if {[dict exists $risers $net]} { dict lappend reach $net [lindex $track 0] }
+            dict lappend tracks $net $track
         }
         if {[llength $netted]} {
             lassign $netted net strip
@@ -527,6 +598,7 @@ proc place::place_risers {found left} {
 proc place::finish {{more {}}} {
     variable block_state
     variable riser_spans
+    variable upper
     set riser_spans {}
     lassign $block_state risers reach ports through height
     foreach {net point} $more {
@@ -538,9 +610,14 @@ proc place::finish {{more {}}} {
         if {[llength $points] == 0} { continue }
         set low [expr {[tcl::mathfunc::min {*}$points] - 0.145}]
         set high [expr {max([tcl::mathfunc::max {*}$points] + 0.145, $low + 0.8)}]
-        vertical metal4 $x $low $high
+        set layer metal4
+        if {$net in $upper} {
+            set layer metal5
+            foreach point $points { lift $x $point }
+        }
+        vertical $layer $x $low $high
         dict set riser_spans $net [list $x $low $high [lsort -real $points]]
-        if {[lsearch $ports $net] >= 0} { label_on metal4 $x [expr {$high - 0.3}] $net }
+        if {[lsearch $ports $net] >= 0} { label_on $layer $x [expr {$high - 0.3}] $net }
     }
     paint_vias
 }
@@ -655,6 +732,7 @@ proc place::isolated {wells y0 well_net rx orientation} {
         lassign $well body devices
         set left [expr {$x + $ring}]
         lassign [row $devices [expr {$left + 1.4}] [expr {$strip + 0.8}] n "" $orientation] high found right
+        set found [strap $found $body $strip]
         set right [expr {$right + 1.2}]
         rect psd [expr {$left + $margin}] [expr {$strip - 0.2}] [expr {$right - $margin}] [expr {$strip + 0.2}]
         rect psc [expr {$left + $margin + 0.1}] [expr {$strip - 0.08}] [expr {$right - $margin - 0.1}] [expr {$strip + 0.08}]
@@ -689,14 +767,14 @@ proc place::wells {groups y0 orientation} {
     foreach group $groups {
         lassign $group body devices
         lassign [row $devices [expr {$x + 1.0}] [expr {$y0 + 0.8}] p $body $orientation] high found right
-        lappend terminals {*}$found
-        lappend strips [list $body $x $right]
+        lappend strips [list $body $x $right $found]
         set top [expr {max($top, $high)}]
         set x [expr {$right + 0.6 + 1.9}]
     }
     set strip [expr {$top + 0.8}]
     foreach one $strips {
-        lassign $one body left right
+        lassign $one body left right found
+        lappend terminals {*}[strap $found $body $strip]
         rect nsd [expr {$left + 0.3}] [expr {$strip - 0.2}] [expr {$right + 0.3}] [expr {$strip + 0.2}]
         rect nsc [expr {$left + 0.4}] [expr {$strip - 0.08}] [expr {$right + 0.2}] [expr {$strip + 0.08}]
         horizontal metal1 $strip [expr {$left + 0.3}] [expr {$right + 0.3}] 0.3

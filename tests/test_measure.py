@@ -245,6 +245,14 @@ def test_wake_without_clkd_after_release_fails():
         measure.wake_figures(run, wake_reference(), VDD, 1, vin_of_code(8), ["ibias"])
 
 
+def test_wake_with_a_line_unsettled_at_the_end_has_no_wake_time():
+    run = wake_run(bias_settled=1e-6)
+    figures = measure.wake_figures(run, wake_reference(), VDD, 1, vin_of_code(8), ["ibias"])
+    assert "wake_ns" not in figures and "bias_ns" not in figures
+    assert figures["code_ns"] == pytest.approx(10.02, abs=0.1)
+    assert figures["reference_error_lsb"] == 0
+
+
 def test_wake_reference_far_from_ideal_is_reported():
     figures = measure.wake_figures(wake_run(), wake_reference(), VDD, 1, vin_of_code(10), ["ibias"])
     assert figures["reference_error_lsb"] == pytest.approx(1.25, abs=1e-6)
