@@ -18,10 +18,11 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vpd pd_source 0 0
 vrst rst_n 0 pwl(0 0 {period} 0 {period + 100p} {vdd})
 
-* Against reltol 1e-3 and a 100 ps step cap, these settings move no transition by more than one
-* sample (1/8 LSB) and take a third fewer time points.
+* Against reltol 1e-3, reltol 2e-3 moves no transition by more than one sample (1/8 LSB). With a
+* 400 ps step cap a decision could start on a long step, and the extracted core stopped there with
+* a time step too small at ss_hot.
 .option method=gear reltol=2e-3 klu
-.tran 400p {ramp_end + 2*period}
+.tran 100p {ramp_end + 2*period}
 
 .control
 set num_threads=1

@@ -589,6 +589,15 @@ Design failures
   T at 9.9 ns, before the first CLKC edge at 10.4 ns, and gave offsets such as 14.3 and
   -23.3 mV where the trip points lie at 4.5 and 4.8 mV. The deck now drives CLKC from an
   ideal source with the buffer's edge and searches the trip point in one transient.
+- The first drawn core put both MIM plates over comparators 1 and 2, and a plate adds 2 to
+  6 fF to every node of the slice under it. Bit 1 was wrong at the first edge after each
+  falling step. The plates now lie over comparators 3 and 13.
+- The wake deck read comparator 8's outputs by their path in the schematic (xcmp8.outp),
+  which the flat extraction names xcmp8_outp. The deck now uses the extraction's names.
+- At ss_cold and tap 8 on the extracted core a bias line was still outside its band at
+  the end of the wake record, and the post stopped, so the wake_reference row of that run
+  had no value either. A run with an unsettled line now gives no wake time and keeps its
+  other figures.
 - The second comparator pass raised the gain at tt to 7.5, but at ss_hot and a 1.0 V
   common mode the NMOS pair's drains sat only 0.11 V above its sources and the gain fell to
   3.3, which is case S1 again. That pass was not kept.
@@ -636,6 +645,18 @@ for good. The as-built comparator gives 65 ns (tap 1) to 83 ns (tap 15) at tt th
    bias: 25.6 to 36.0 ns at tt and ff_hot, 44.1 to 55.0 ns at ss (table above). What
    remains at ss is the starved sink diode, whose small current charges 80 um2 of gates.
 
+On the drawn core, with every whole-circuit bench on its extraction:
+
+10. Ladder string beside the slices, MIMs over comparators 3 and 13, first slice: 45.1 to
+    53.7 ns at tt, 40.4 to 44.8 ns at ss_cold (no value at tap 8), 44.7 to 48.3 ns at ss_hot,
+    29.3 to 36.3 ns at ff_hot. VBN carried 683 fF of wiring against 40 fF in the schematic's
+    estimate, and VBN and the tail of comparator 8 set the figure.
+11. Today's layout, with the shorter slice wiring (VBN 575 fF): 38.1 to 46.0 ns at tt, 42.0
+    and 48.1 ns at ss_cold (no value at tap 8), 43.2 to 45.0 ns at ss_hot, 25.0 to 40.04 ns
+    at ff_hot. The short power-down pulses are met at 36.6 to 37.7 ns. What is left is the
+    bias lines' own settling into their wiring, which the bias generator's window was not
+    sized for.
+
 Step error and lag (specification's step row, project's step_lag row):
 
 1. First-cut ladder of 1 kohm units with 8 pF at each end: tap 8 is 3.3 LSB off at the first
@@ -653,6 +674,29 @@ Step error and lag (specification's step row, project's step_lag row):
    the area over the comparator array, and it leaves the 2.2 LSB lag of VIN itself. It is
    not adopted. A comparator with a third of today's input capacitance also kicks a third
    as hard, which may let the ladder stay near 250 ohm units.
+
+Step error on the drawn core (specification's step row):
+
+1. First drawn core, ladder in one row under the slices (a trial outside CI): 1.1 LSB at
+   tt in the narrow range, lag 0.53 LSB.
+2. Ladder string beside the slices, MIMs over comparators 3 and 13: 2.1 LSB at tt narrow
+   (code 12 at the first edge after the step from -0.5 to 15.1 LSB), lag 0.52 LSB.
+3. Today's layout, with the gain, fold and tail nodes of each slice 23 to 58% lighter:
+   1.1 LSB at tt, ss_cold and ss_hot narrow and at ff_hot wide, 0.1 LSB elsewhere, lag at
+   most 0.535 LSB. Comparator 14 still reads below at that edge with about 0.6 LSB of
+   overdrive, because its preamplifier recovers from 14 LSB of the other sign. A slice of
+   half today's height, or a preamplifier that clamps its second stage, is the next step.
+
+Supply power on the drawn core (specification's power row, 3 mW at tt):
+
+1. Ladder string beside the slices, first slice: 3.16 mW narrow.
+2. VIN's riser on Metal5: 3.16 mW narrow (the same wiring on CLKC and the slices).
+3. Today's layout, CLKC 202 fF instead of 266 fF and the latch nodes 14 to 28% lighter:
+   3.09 mW narrow and 3.01 mW wide, against 2.78 and 2.70 mW on the schematic. The
+   0.31 mW left is about 0.9 pF switched each cycle, which the latch's eight switching
+   nodes in 15 slices, at about 10 fF of wiring each, account for. The schematic carries no
+   wiring on those nodes, so the next step is a latch row laid out for its own short
+   wiring.
 
 Preamplifier gain of 7, 0.6 ns and about 40 fF of input (plan targets behind the offset,
 step and 500 MS/s rows):
@@ -787,6 +831,10 @@ layout of this revision or the one before it.
      - 133 s, 46.915 ns; 98 s, 48.28 ns
      - 90 s, 46.915 ns; 88 s, 48.20 ns, within the 80 ps grid of the bias figure. Not
        adopted: on the final layout the 3 ns pulse stopped with a time step too small
+   * - ramp, ss_hot, both ranges
+     - 100 ps step cap instead of 400 ps, reltol 2e-3
+     - wide range stopped at 300 ns with a time step too small (CI a308b26)
+     - 582 and 577 s, largest error 0.2516 and 0.1266 LSB. Adopted
    * - offset, tt, 0.2 and 0.6 V, 10 samples
      - reltol 1e-3 instead of 1e-4
      - sigma 3.39 and 3.07 mV
@@ -797,7 +845,9 @@ latch's decision, at the same time whatever gmin, shunt, solver or integration m
 devices are known to stop ngspice this way, and tighter tolerances are the usual cure. Looser
 tolerances move those points, and a stop on one run of a row fails the whole run, so every
 bench keeps the tolerance of the schematic run except the power bench, which needed a tighter
-one. A retry at reltol 1e-3 inside the deck after a stop was tried and dropped, because the
+one, and the ramp, whose step cap is back at 100 ps. The wake runs at 100 ps passed at
+reltol 4e-3 where 400 ps stopped, so the stops seem to follow long steps into a decision
+more than the tolerance. A retry at reltol 1e-3 inside the deck after a stop was tried and dropped, because the
 stop's message still marks the run as failed.
 
 The first step figures are from the comparator before XPR. The second step figures, the
