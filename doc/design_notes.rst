@@ -440,6 +440,19 @@ over comparators 3 and 13, tt and ss_cold read no wrong bit. At ss_hot bit 1 sti
 while VIN was 12 to 15 mV from its final value at that edge, and the shorter slice wiring
 above brought it to no wrong bit at every corner.
 
+With the core listed in signoff/lapseflash.toml, every whole-circuit bench simulates this
+extraction (CI acb058f). Against the schematic with estimated wire loads (CI de50111):
+
+- The ramp stays free of missing codes and backsteps, with transition errors of 0.25 LSB
+  at most (0.13 LSB on the schematic).
+- The code error after a step rises from 0.1 to 1.1 LSB at tt, ss_cold and ss_hot narrow
+  and ff_hot wide, and the lag from 0.47 to 0.535 LSB.
+- Supply power at tt rises from 2.78 to 3.09 mW narrow and from 2.70 to 3.01 mW wide.
+- Wake-up from the idle state takes 38.1 to 46.0 ns at tt (27.2 to 32.1 ns on the
+  schematic) and 43.2 to 48.1 ns at ss, with no value at ss_cold tap 8. The short
+  power-down pulses give 36.6 to 37.7 ns.
+- Power-down current, the clock rows and the reference code are unchanged.
+
 VIN's wiring is mostly fringe to the substrate and wells, 52 to 65 aF/um for an isolated
 0.2 um wire, so its 1.3 mm riser alone holds 67 fF. A slice of half today's height is what
 would bring VIN near the 40 fF of the first floorplan.
@@ -784,7 +797,8 @@ With the core listed as a leaf cell, every whole-circuit bench simulates its ext
 1319 MOS devices in the core against 861 in the schematic (the split fingers and 90 shorted
 dummies of the matched devices), and about 5900 wiring capacitors. Device evaluation is
 about 90% of the analysis time, and the encoder's 19 flip-flops and their gates add about
-700 devices on top, so a run of the extracted core takes about 1.4 times as long. The
+700 devices on top, so a run of the extracted core takes about 1.4 times as long, and the
+sum of CI acb058f is 12,353 s against 9,297 s for CI de50111 on the schematic. The
 trials below ran on the extracted core (``signoff sim`` with the core listed), in the
 layout of this revision or the one before it.
 

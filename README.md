@@ -13,43 +13,43 @@ lapseflash is a 4-bit flash ADC for the column read-out of a compute-in-memory m
  IBIAS ----> bias generator (mirror bank, PD, fast charge)     +--- clock buffer: PD sync, gate, drivers
 ```
 
-Every block is transistors, the whole converter converts at every corner, and the core (ladder and 15 comparators) is drawn in Magic with zero DRC errors and an LVS match. Several rows of the specification are still open (see Results and signoff/pending).
+Every block is transistors, and the core (ladder and 15 comparators) is drawn in Magic with zero DRC errors and an LVS match. Every whole-circuit bench simulates the core as Magic extracts it, and the converter converts at every corner on that extraction. Several rows of the specification are still open (see Results and signoff/pending).
 
 ## Results
 
-Whole-circuit figures come from the schematic (transistors of the kit with estimated wire loads) in `signoff run signoff/lapseflash.toml`, and the drawn core's figures from `signoff run signoff/core.toml`, whose row simulates the core as Magic extracts it. The whole-circuit rows do not run on the extracted core yet (see signoff/pending). The model is not built. Unless noted, each figure is the worst over the corners that the row names.
+Every figure comes from `signoff run signoff/lapseflash.toml` or `signoff run signoff/core.toml`. "Extracted" means the whole circuit with the drawn core as Magic extracts it (its wiring and its devices as drawn), and the bias generator, clock buffer and encoder as transistors of the kit. The offset row simulates one comparator's schematic with mismatch, as the specification asks, and the clock rows simulate the clock buffer alone. The model is not built. Unless noted, each figure is the worst over the corners that the row names.
 
 | Row | Limit | Value | Where (worst) | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| codes missing on the ramp, tt | 0 | 0 | both ranges | schematic | met | CI de50111 |
-| code steps against the ramp, tt | 0 | 0 | both ranges | schematic | met | CI de50111 |
-| transition error on the ramp, 250 MS/s | 1 LSB | 0.127 LSB | every corner | schematic | met | CI de50111 |
-| code error after full-scale steps | 1 LSB | 0.1 LSB | every corner | schematic | met | CI de50111 |
-| input and ladder lag after a step (project row) | 0.68 LSB | 0.469 LSB | ss_hot, narrow | schematic | met | CI de50111 |
-| comparator offset sigma, 30 samples | 4 mV | 3.85 mV | ss_hot, 1.0 V | schematic | met, at its limit (design notes) | CI de50111 |
-| supply power, 250 MS/s, tt | 3 mW | 2.78 mW (2.70 mW wide) | narrow | schematic | met | CI de50111 |
-| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | schematic | reported | CI de50111 |
-| power-down current, ff_hot, from the idle state | 20 uA | 7.71 uA | clock held high | schematic | met | CI de50111 |
-| power-down current with RST_N low and the clock running (project row) | 20 uA | 11.2 uA | ff_hot | schematic | met | CI de50111 |
-| time to fall below 20 uA after PD (stretch) | none | 70.5 ns | ff_hot | schematic | reported | CI de50111 |
-| CLK cycles from PD release to CLKC (project row) | 3 | 2.60 cycles | ss_cold | schematic | met | CI de50111 |
-| highest CLKC in power-down, clock running (project row) | 0.1 of VDDD | 5.9e-6 of VDDD | ff_hot | schematic | met | CI de50111 |
-| wake-up to the first correct code, from the idle state | 40 ns | 55.0 ns; 25.6 to 36.0 ns at tt and ff_hot | ss_cold, tap 8 | schematic | missed at ss_cold and ss_hot, pending | CI de50111 |
-| code without power-down against ideal (project row) | 1 LSB | 0 LSB | every corner and tap | schematic | met | CI de50111 |
-| wake-up after a PD pulse of 3, 6 or 14 ns, tt (project row) | 40 ns | 24.8 to 28.2 ns | tap 8 | schematic | met | CI de50111 |
-| comparator memory, half-shift of transition 8 (stretch) | none | 0.02 mV at tt, 0.90 mV at ff_hot, with 0.88 mV resolution | | schematic | reported | CI de50111 |
-| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.128 LSB | both ranges | schematic | met | CI de50111 |
-| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | schematic | met | CI de50111 |
-| drawn core: DRC errors, LVS, area | 0, match | 0, match, 0.213 mm2 | | layout | met | CI de50111 |
-| wrong thermometer bits of the core after full-scale steps (project row) | 0 | 2 | tt, ss_cold, ss_hot | extracted | missed, pending | CI de50111 |
+| codes missing on the ramp, tt | 0 | 0 | both ranges | extracted | met | CI acb058f |
+| code steps against the ramp, tt | 0 | 0 | both ranges | extracted | met | CI acb058f |
+| transition error on the ramp, 250 MS/s | 1 LSB | 0.252 LSB | ss_cold and ss_hot, wide | extracted | met | CI acb058f |
+| code error after full-scale steps | 1 LSB | 1.1 LSB | tt, ss_cold and ss_hot narrow, ff_hot wide | extracted | missed, pending | CI acb058f |
+| input and ladder lag after a step (project row) | 0.68 LSB | 0.535 LSB | ss_hot, narrow | extracted | met | CI acb058f |
+| comparator offset sigma, 30 samples | 4 mV | 3.85 mV | ss_hot, 1.0 V | schematic comparator | met, at its limit (design notes) | CI acb058f |
+| supply power, 250 MS/s, tt | 3 mW | 3.09 mW (3.01 mW wide) | narrow | extracted | missed, pending | CI acb058f |
+| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | extracted | reported | CI acb058f |
+| power-down current, ff_hot, from the idle state | 20 uA | 7.70 uA | clock held high | extracted | met | CI acb058f |
+| power-down current with RST_N low and the clock running (project row) | 20 uA | 11.2 uA | ff_hot | extracted | met | CI acb058f |
+| time to fall below 20 uA after PD (stretch) | none | 85.0 ns | ff_hot | extracted | reported | CI acb058f |
+| CLK cycles from PD release to CLKC (project row) | 3 | 2.60 cycles | ss_cold | schematic clock buffer | met | CI acb058f |
+| highest CLKC in power-down, clock running (project row) | 0.1 of VDDD | 5.9e-6 of VDDD | ff_hot | schematic clock buffer | met | CI acb058f |
+| wake-up to the first correct code, from the idle state | 40 ns | 48.1 ns, and no value at ss_cold tap 8; 25.0 and 29.5 ns at ff_hot taps 8 and 14 | ss_cold, tap 2 | extracted | missed at tt, ss_cold, ss_hot and ff_hot tap 2, pending | CI acb058f |
+| code without power-down against ideal (project row) | 1 LSB | 0 LSB | every corner and tap | extracted | met | CI acb058f |
+| wake-up after a PD pulse of 3, 6 or 14 ns, tt (project row) | 40 ns | 36.6 to 37.7 ns | tap 8 | extracted | met | CI acb058f |
+| comparator memory, half-shift of transition 8 (stretch) | none | 0.90 mV at tt and ff_hot, with 0.88 mV resolution | | extracted | reported | CI acb058f |
+| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.253 LSB | wide | extracted | met | CI acb058f |
+| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | extracted | met | CI acb058f |
+| drawn core: DRC errors, LVS, area | 0, match | 0, match, 0.137 mm2 | | layout | met | CI acb058f |
+| wrong thermometer bits of the core after full-scale steps (project row) | 0 | 0 | every corner | extracted core alone | met | CI acb058f |
 | DNL and INL, narrow range | 0.75 and 0.6 LSB | | | model | not built | none |
 | model against transistors | 0.25 LSB | | | model | not built | none |
 | SNDR near Nyquist (stretch) | 23 dB | | | model | not built | none |
 | encoder testbench, reset test, routed slack and violations | 0 | | | logic | not built | none |
 
-"CI de50111" is the .ci/run on a fresh clone of commit de50111, whose circuits, layout and benches are those of this revision. The wake-up code is right 16 to 36 ns after release at every corner. At ss the wake figure is set by the second-stage tail current of comparator 8, whose fold-sink bias follows a partly starved PMOS tail. The offset row is met by its sample set and not by a margin: other cuts that share every matched device read up to 4.53 mV (design notes, Offset against its limit). The design notes (doc/design_notes.rst) give the block results, the crossings, the failures met on the way and the attempts on every missed row. The design review (doc/design_review.rst) lists the cases found in the plan and in the design as built, with what covers each.
+"CI acb058f" is the .ci/run on a fresh clone of commit acb058f, whose circuits, layout and benches are those of this revision. The schematic with estimated wire loads met the step, power and tt wake rows (CI de50111, design notes), and the extracted core misses them. The wake-up code is right 16 to 44 ns after release at every corner, and the bias lines, whose wiring is far above the first floorplan's estimate, set the figure. The code error after a step comes from comparator 14, whose preamplifier recovers from a full-scale overdrive of the other sign too slowly by the first edge. The offset row is met by its sample set and not by a margin: other cuts that share every matched device read up to 4.53 mV (design notes, Offset against its limit). The design notes (doc/design_notes.rst) give the block results, the drawn core, the crossings, the failures met on the way and the attempts on every missed row. The design review (doc/design_review.rst) lists the cases found in the plan and in the design as built, with what covers each.
 
-The drawn core is 149.8 um by 1418.4 um (0.213 mm2): one column of 15 comparator slices above the ladder, with the two 8 pF MIM capacitors beside the first slices. The plot (doc/core_layout.png, made by scripts/layout_png.py from build/layout/core.gds) is turned a quarter, so the column runs from the ladder at the right to comparator 15 at the left.
+The drawn core is 94.7 um by 1443.9 um (0.137 mm2): one column of 15 comparator slices at a 93.6 um pitch, with the 16 units of the ladder's string beside them, one a slice, the two 8R segments and the range switches under comparator 1, and the two 8 pF MIM capacitors over comparators 3 and 13. The plot (doc/core_layout.png, made by scripts/layout_png.py from build/layout/core.gds) is turned a quarter, so the column runs from the segments at the right to comparator 15 at the left.
 
 ![Core layout](doc/core_layout.png)
 
@@ -81,22 +81,22 @@ The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Mag
 
 ## CPU time
 
-ngspice analysis time of the run "CI de50111" on 8 cores (1352 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 9297 s the simulations take about 78 minutes on 2 cores, within the 120 minutes that a CI run may take. Each change that brought it down from 23,009 s is compared side by side in the design notes (CPU time).
+ngspice analysis time of the run "CI acb058f" on 8 cores (1742 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 12,353 s it is over the 10,000 s that the project set itself, and the simulations take about 103 minutes on 2 cores, inside the 120 minutes that a CI run may take but with little room (listed in signoff/pending). The extracted core has about 1.5 times the schematic's devices, and every looser tolerance that was tried stopped some run with a time step too small (design notes, CPU time).
 
 | Configuration | Bench | Runs | CPU time |
 |---|---|---|---|
-| core | core_step (extracted core) | 4 | 267 s |
-| lapseflash | ramp | 10 | 3940 s |
-| lapseflash | wake | 15 | 1648 s |
-| lapseflash | step | 8 | 1256 s |
-| lapseflash | offset | 360 | 1019 s |
-| lapseflash | power | 2 | 568 s |
-| lapseflash | memory | 2 | 316 s |
-| lapseflash | quiet | 1 | 91 s |
-| lapseflash | powerdown | 3 | 65 s |
-| lapseflash | clockwake | 4 | 63 s |
-| lapseflash, planted fault | clockwake | 4 | 64 s |
-| total | | 413 | 9297 s |
+| core | core_step (extracted core alone) | 4 | 209 s |
+| lapseflash | ramp | 10 | 5843 s |
+| lapseflash | wake | 15 | 2198 s |
+| lapseflash | step | 8 | 1598 s |
+| lapseflash | offset | 360 | 963 s |
+| lapseflash | power | 2 | 826 s |
+| lapseflash | memory | 2 | 405 s |
+| lapseflash | quiet | 1 | 115 s |
+| lapseflash | powerdown | 3 | 81 s |
+| lapseflash | clockwake | 4 | 58 s |
+| lapseflash, planted fault | clockwake | 4 | 59 s |
+| total | | 413 | 12,353 s |
 
 ## Files
 
