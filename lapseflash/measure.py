@@ -207,14 +207,17 @@ def step_figures(sample_times, vin, codes, narrow, time=None, taps=None, vin_pin
 # WAKE
 
 def settle_time(time, wave, final, start, tolerance=0.01):
-    """Last time after start at which wave lies outside tolerance of final (relative)."""
+    """Time after start from which wave stays within tolerance of final (relative).
+
+    None if wave is still outside that band at the end of the record.
+    """
     band = abs(final) * tolerance
     after = time >= start
     outside = np.nonzero(after & (np.abs(wave - final) > band))[0]
     if len(outside) == 0:
         return start
     if outside[-1] == len(time) - 1:
-        raise RecordError("a bias line is still outside its band at the end of the record")
+        return None
     return float(time[outside[-1] + 1])
 
 
@@ -277,11 +280,11 @@ def wake_figures(record, reference, vdd, narrow, vin_final, bias_names):
     for name in bias_names:
         final = cycle_mean(ref_time, reference[name], period)[1][-1]
         grid, mean = cycle_mean(time, record[name], period)
-        try:
-            bias_time = max(bias_time, settle_time(grid, mean, final, release))
-        except RecordError:
+        settled = settle_time(grid, mean, final, release)
+        if settled is None:
             bias_time = None
             break
+        bias_time = max(bias_time, settled)
 
     figures = {
         "code_ns": (code_time - release) * 1e9,
