@@ -868,3 +868,89 @@ The first step figures are from the comparator before XPR. The second step figur
 first power figures and the offset figures are from the cut with XPR's drain on the cascode
 node, the offset ones against a reference deck that reads after real decisions (kept
 outside the project). The whole sum of this revision is in the README.
+
+A second round of trials ran on revision cd086b3 with ``signoff sim``, one bench and one
+corner a command, every run of the changed benches at every corner (about 40 runs a
+round), side by side with CI cd086b3. ngspice gives the same result for the same deck and
+netlist on every run, so a stop seen here would come back in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before (CI cd086b3)
+     - After
+   * - ramp, all 10 runs
+     - trapezoidal integration and a 200 ps step cap instead of gear and 100 ps
+     - 491 to 585 s a run
+     - 351 to 428 s, the same largest error in 9 runs to 1e-6 LSB; ss_hot wide stopped at
+       86.7 ns with a time step too small. Not adopted
+   * - ramp, ss_hot wide and tt narrow
+     - the same with xmu 0.4 (trapezoidal rule damped toward backward Euler)
+     - 543 and 580 s
+     - ss_hot wide passes (429 s, 0.2516 LSB as before), tt narrow stopped at 176.8 ns; a
+       400 ps cap stopped ss_hot wide again. Not adopted
+   * - step, all 8 runs
+     - trapezoidal integration, 400 ps cap as before
+     - 194 to 214 s
+     - 162 to 188 s, lag within 0.012 LSB and the same largest error; ss_cold narrow
+       stopped at 127.3 ns, which xmu 0.4 passes (180 s). Not adopted
+   * - power, both ranges
+     - trapezoidal integration, 400 ps cap as before
+     - 421 and 426 s, 3.0916 and 3.0078 mW
+     - narrow 351 s and 3.0982 mW; wide stopped at 258.9 ns, and with xmu 0.4 both ranges
+       stopped. Not adopted
+   * - wake, all 15 runs
+     - trapezoidal integration, 100 ps cap as before
+     - 137 to 180 s; 40.03 ns at tt tap 8 and 48.12 ns at ss_cold tap 2
+     - 115 to 158 s, no stop; 39.71 and 50.04 ns. A reference at gear, reltol 1e-4 and a
+       20 ps cap gives 40.03 and 48.20 ns, so the CI settings are within 0.1 ns and the
+       trapezoidal figure is 1.8 ns off at ss_cold. With xmu 0.4: 39.79 and 48.12 ns, but at
+       200 ps tt tap 2 stopped. Not adopted
+   * - wake, tt tap 8
+     - reference run of 24 ns instead of 36 ns
+     - four CLKD edges or more in the reference
+     - fewer than four CLKD edges after the reset and the synchroniser, so the post has no
+       reference code. Not adopted
+   * - ramp, tt narrow, 24 samples
+     - a breakpoint source 0.5 and 1.3 ns after each CLK edge with a 400 ps cap, so that
+       late decisions start on short steps
+     - 10,205 iterations (100 ps cap), both on the merged netlist of the next row
+     - 12,643 iterations. Not adopted
+   * - step, tt narrow
+     - the extraction with parallel fingers merged into one device of ng fingers and the
+       90 dummies whose four terminals share a net left out
+     - lag 0.5074 LSB, tap 8 residual 0.677 LSB; 0.5110 and 0.677 LSB at reltol 1e-4 and
+       a 20 ps cap
+     - lag 0.4322 LSB, tap 8 residual 0.573 LSB; 0.4352 and 0.574 LSB at reltol 1e-4 and
+       20 ps. The tt ramp of 24 samples ran 10% faster. Not adopted: the difference is the circuit, not the
+       tolerance (see below)
+
+Two findings came out of this round.
+
+- The kit's PSP gives a transistor of ng fingers less gate capacitance than ng transistors
+  of one finger with the same total width and junctions: 44.4 fF against 56.4 fF for six
+  fingers of 6 um by 0.5 um at Vgs = 0, 141.8 against 153.8 fF at 0.6 V and 181.4 against
+  193.4 fF at 1.2 V, a constant 12 fF (an AC deck on the kit's models at tt, kept outside
+  the project). Their drain currents agree to ten digits. Magic writes every finger of the
+  core as a transistor of its own, so the extracted core carries the larger figure on every
+  input pair and tap, which is about a sixth of the tap 8 residual after a full-scale step
+  and may be part of the step_error miss. Whether the kit's models mean a drawn
+  multi-finger device to be simulated as one device of ng fingers is not settled here; the
+  kit's KLayout LVS combines parallel devices by default, but its netlist was not simulated.
+- Every stop in this round came 0.3 to 1.4 ns after a CLK edge, ten of twelve after the
+  rising one, where the comparators decide, and the node named in the message was mostly
+  a node held by a source through a resistor (CLK, VIN, VREFP, VREFN, NARROW), which
+  suggests an iterate that is no longer finite rather than one hard node. ngspice's OSDI load takes the
+  last iterate as the device bias, so a retry after a failed Newton step starts from the
+  failed iterate (read in ngspice's source, osdiload.c, not tested). Capacitors take about
+  a quarter of the load time (121 s against 88 s with the 5,389 wiring capacitors left out,
+  a profile only); the coupling capacitors under 10 aF sum to 0.39 fF on VIN alone, so
+  folding them to ground was not tried.
+
+So the sum stays over the ceiling: 12,078 s in CI cd086b3. A cut that keeps every figure
+needs either an integration that does not stop after long steps into a decision (which
+would allow trapezoidal integration or a 400 ps cap, about 20 to 30% off the ramp), or the
+merged fingers once the question above is settled (10% off every whole-circuit bench,
+with the step figures above).

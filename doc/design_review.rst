@@ -208,11 +208,12 @@ row or bench that would catch it again.
      - serious
      - The whole run summed 23,000 s of ngspice CPU, over three hours on the 2 cores that a
        CI machine may have.
-     - Whole-circuit transients at reltol 1e-3 and a 100 ps step cap (ramp 2e-3 and
-       400 ps), the offset search in one transient with an ideal CLKC, the memory bench on
+     - Whole-circuit transients at reltol 1e-3 or 2e-3 and step caps of 100 to 400 ps
+       (one a bench), the offset search in one transient with an ideal CLKC, the memory bench on
        one transition, shorter wake and clock-restart records, each checked side by side
        (design notes, CPU time). The sum and the wall time are printed by .ci/run. With the
        extracted core in every whole-circuit bench the sum is over the 10,000 s ceiling,
-       because every looser tolerance stopped some run with a time step too small. It is
-       listed in signoff/pending.
+       because every looser tolerance, trapezoidal integration (damped or not) and every
+       longer step cap stopped some run with a time step too small, and merged fingers
+       change the simulated gate capacitance. It is listed in signoff/pending.
      - CPU table of .ci/run and the README

@@ -81,22 +81,22 @@ The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Mag
 
 ## CPU time
 
-ngspice analysis time of the run "CI acb058f" on 8 cores (1742 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 12,353 s it is over the 10,000 s that the project set itself, and the simulations take about 103 minutes on 2 cores, inside the 120 minutes that a CI run may take but with little room (listed in signoff/pending). The extracted core has about 1.5 times the schematic's devices, and every looser tolerance that was tried stopped some run with a time step too small (design notes, CPU time).
+ngspice analysis time of the run "CI cd086b3" on 8 cores (1704 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 12,078 s it is over the 10,000 s that the project set itself, and the simulations take about 100 minutes on 2 cores, inside the 120 minutes that a CI run may take but with little room (listed in signoff/pending). The extracted core has about 1.5 times the schematic's devices. Every looser tolerance, trapezoidal integration and every longer step cap that was tried stopped some run with a time step too small, and merging the extraction's parallel fingers changes the simulated gate capacitance (design notes, CPU time).
 
 | Configuration | Bench | Runs | CPU time |
 |---|---|---|---|
 | core | core_step (extracted core alone) | 4 | 209 s |
-| lapseflash | ramp | 10 | 5843 s |
-| lapseflash | wake | 15 | 2198 s |
-| lapseflash | step | 8 | 1598 s |
-| lapseflash | offset | 360 | 963 s |
-| lapseflash | power | 2 | 826 s |
-| lapseflash | memory | 2 | 405 s |
-| lapseflash | quiet | 1 | 115 s |
-| lapseflash | powerdown | 3 | 81 s |
-| lapseflash | clockwake | 4 | 58 s |
+| lapseflash | ramp | 10 | 5452 s |
+| lapseflash | wake | 15 | 2282 s |
+| lapseflash | step | 8 | 1619 s |
+| lapseflash | offset | 360 | 984 s |
+| lapseflash | power | 2 | 847 s |
+| lapseflash | memory | 2 | 388 s |
+| lapseflash | quiet | 1 | 104 s |
+| lapseflash | powerdown | 3 | 85 s |
+| lapseflash | clockwake | 4 | 49 s |
 | lapseflash, planted fault | clockwake | 4 | 59 s |
-| total | | 413 | 12,353 s |
+| total | | 413 | 12,078 s |
 
 ## Files
 
