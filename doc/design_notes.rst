@@ -872,7 +872,8 @@ outside the project). The whole sum of this revision is in the README.
 A second round of trials ran on revision cd086b3 with ``signoff sim``, one bench and one
 corner a command, every run of the changed benches at every corner (about 40 runs a
 round), side by side with CI cd086b3. ngspice gives the same result for the same deck and
-netlist on every run, so a stop seen here would come back in CI.
+netlist on every run (the step run at tt narrow repeated CI cd086b3's figures to six
+digits), so a stop seen here comes back in CI.
 
 .. list-table::
    :header-rows: 1
@@ -918,14 +919,19 @@ netlist on every run, so a stop seen here would come back in CI.
        late decisions start on short steps
      - 10,205 iterations (100 ps cap), both on the merged netlist of the next row
      - 12,643 iterations. Not adopted
+   * - ramp, all 10 runs, merged netlist of the next row
+     - trapezoidal integration with xmu 0.4 and the 100 ps cap
+     - 491 to 585 s
+     - 295 to 397 s where it ran; ff_hot narrow and ss_hot narrow stopped. Not adopted
    * - step, tt narrow
      - the extraction with parallel fingers merged into one device of ng fingers and the
        90 dummies whose four terminals share a net left out
      - lag 0.5074 LSB, tap 8 residual 0.677 LSB; 0.5110 and 0.677 LSB at reltol 1e-4 and
        a 20 ps cap
      - lag 0.4322 LSB, tap 8 residual 0.573 LSB; 0.4352 and 0.574 LSB at reltol 1e-4 and
-       20 ps. The tt ramp of 24 samples ran 10% faster. Not adopted: the difference is the circuit, not the
-       tolerance (see below)
+       20 ps. The tt ramp of 24 samples ran 10% faster, power 15%, the step bench no faster,
+       and the step bench stopped at ff_hot narrow with the deck unchanged. Not adopted: the
+       difference is the circuit, not the tolerance (see below)
 
 Two findings came out of this round.
 
@@ -942,15 +948,15 @@ Two findings came out of this round.
 - Every stop in this round came 0.3 to 1.4 ns after a CLK edge, ten of twelve after the
   rising one, where the comparators decide, and the node named in the message was mostly
   a node held by a source through a resistor (CLK, VIN, VREFP, VREFN, NARROW), which
-  suggests an iterate that is no longer finite rather than one hard node. ngspice's OSDI load takes the
-  last iterate as the device bias, so a retry after a failed Newton step starts from the
-  failed iterate (read in ngspice's source, osdiload.c, not tested). Capacitors take about
-  a quarter of the load time (121 s against 88 s with the 5,389 wiring capacitors left out,
-  a profile only); the coupling capacitors under 10 aF sum to 0.39 fF on VIN alone, so
-  folding them to ground was not tried.
+  suggests an iterate that is no longer finite rather than one hard node. ngspice's OSDI
+  load takes the last iterate as the device bias, so a retry after a failed Newton step
+  starts from the failed iterate (read in ngspice's source, osdiload.c, not tested).
+  Capacitors take about a fifth of the load time (112.7 s against 88.1 s with the 5,389
+  wiring capacitors left out, a profile of the short ramp on the merged netlist); the
+  coupling capacitors under 10 aF sum to 0.39 fF on VIN alone, so folding them to ground
+  was not tried.
 
 So the sum stays over the ceiling: 12,078 s in CI cd086b3. A cut that keeps every figure
 needs either an integration that does not stop after long steps into a decision (which
-would allow trapezoidal integration or a 400 ps cap, about 20 to 30% off the ramp), or the
-merged fingers once the question above is settled (10% off every whole-circuit bench,
-with the step figures above).
+would allow trapezoidal integration or a 400 ps cap, about 20 to 30% off the ramp),
+together with the merged fingers once the question above is settled.
