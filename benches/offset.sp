@@ -72,7 +72,9 @@ xcw_tb tb 0 cparasitic c=2f
 * latch would start at its metastable point.
 .ic v(m)=0 v(t)=0 v(tb)={vdd}
 
-.option method=gear reltol=1e-4 klu
+* Trapezoidal integration ran all 360 runs of the row without a stop and 12% faster than gear,
+* with every sigma within 0.3% (design notes, CPU time).
+.option method=trap reltol=1e-4 klu
 .save v(m)
 
 .control

@@ -919,6 +919,17 @@ digits), so a stop seen here comes back in CI.
        late decisions start on short steps
      - 10,205 iterations (100 ps cap), both on the merged netlist of the next row
      - 12,643 iterations. Not adopted
+   * - ramp, all 10 runs
+     - gear with a 200 ps cap instead of 100 ps
+     - 8,612 to 9,547 accepted time points a 250 MS/s run, 491 to 585 s
+     - 7,419 to 8,035 time points, every figure the same, no stop, but 501 to 606 s on a
+       machine as loaded as CI's: the longer steps took more Newton iterations. Not adopted
+   * - offset, all 360 runs
+     - trapezoidal integration instead of gear, reltol 1e-4 as before
+     - 984 s, sigma 2.842 to 3.846 mV
+     - 865 s, no stop, every sigma within 0.3% (largest 3.848 mV at ss_hot and 1.0 V), 250
+       of the 360 samples identical and the others one to four search steps (0.031 mV
+       each) apart. Adopted
    * - ramp, all 10 runs, merged netlist of the next row
      - trapezoidal integration with xmu 0.4 and the 100 ps cap
      - 491 to 585 s
@@ -956,7 +967,8 @@ Two findings came out of this round.
   coupling capacitors under 10 aF sum to 0.39 fF on VIN alone, so folding them to ground
   was not tried.
 
-So the sum stays over the ceiling: 12,078 s in CI cd086b3. A cut that keeps every figure
+So the sum stays over the ceiling: 12,078 s in CI cd086b3, less about 120 s for the
+offset deck. A cut that keeps every figure
 needs either an integration that does not stop after long steps into a decision (which
 would allow trapezoidal integration or a 400 ps cap, about 20 to 30% off the ramp),
 together with the merged fingers once the question above is settled.
