@@ -967,8 +967,9 @@ Two findings came out of this round.
   coupling capacitors under 10 aF sum to 0.39 fF on VIN alone, so folding them to ground
   was not tried.
 
-So the sum stays over the ceiling: 12,078 s in CI cd086b3, less about 120 s for the
-offset deck. A cut that keeps every figure
+So the sum stays over the ceiling: 11,774 s in CI 38b78ca, which has the offset deck on
+trapezoidal integration (800 s against 984 s in CI cd086b3) and gave every other figure
+again. A cut that keeps every figure
 needs either an integration that does not stop after long steps into a decision (which
 would allow trapezoidal integration or a 400 ps cap, about 20 to 30% off the ramp),
 together with the merged fingers once the question above is settled.

@@ -26,7 +26,7 @@ Every figure comes from `signoff run signoff/lapseflash.toml` or `signoff run si
 | transition error on the ramp, 250 MS/s | 1 LSB | 0.252 LSB | ss_cold and ss_hot, wide | extracted | met | CI acb058f |
 | code error after full-scale steps | 1 LSB | 1.1 LSB | tt, ss_cold and ss_hot narrow, ff_hot wide | extracted | missed, pending | CI acb058f |
 | input and ladder lag after a step (project row) | 0.68 LSB | 0.535 LSB | ss_hot, narrow | extracted | met | CI acb058f |
-| comparator offset sigma, 30 samples | 4 mV | 3.85 mV | ss_hot, 1.0 V | schematic comparator | met, at its limit (design notes) | CI acb058f |
+| comparator offset sigma, 30 samples | 4 mV | 3.85 mV | ss_hot, 1.0 V | schematic comparator | met, at its limit (design notes) | CI 38b78ca |
 | supply power, 250 MS/s, tt | 3 mW | 3.09 mW (3.01 mW wide) | narrow | extracted | missed, pending | CI acb058f |
 | ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | extracted | reported | CI acb058f |
 | power-down current, ff_hot, from the idle state | 20 uA | 7.70 uA | clock held high | extracted | met | CI acb058f |
@@ -47,7 +47,7 @@ Every figure comes from `signoff run signoff/lapseflash.toml` or `signoff run si
 | SNDR near Nyquist (stretch) | 23 dB | | | model | not built | none |
 | encoder testbench, reset test, routed slack and violations | 0 | | | logic | not built | none |
 
-"CI acb058f" is the .ci/run on a fresh clone of commit acb058f, whose circuits, layout and benches are those of this revision. The schematic with estimated wire loads met the step, power and tt wake rows (CI de50111, design notes), and the extracted core misses them. The wake-up code is right 16 to 44 ns after release at every corner, and the bias lines, whose wiring is far above the first floorplan's estimate, set the figure. The code error after a step comes from comparator 14, whose preamplifier recovers from a full-scale overdrive of the other sign too slowly by the first edge. The offset row is met by its sample set and not by a margin: other cuts that share every matched device read up to 4.53 mV (design notes, Offset against its limit). The design notes (doc/design_notes.rst) give the block results, the drawn core, the crossings, the failures met on the way and the attempts on every missed row. The design review (doc/design_review.rst) lists the cases found in the plan and in the design as built, with what covers each.
+"CI acb058f" is the .ci/run on a fresh clone of commit acb058f, whose circuits, layout and benches are those of this revision except the offset deck's integration method, and "CI 38b78ca" the one on commit 38b78ca, which gave every other figure of the table again. The schematic with estimated wire loads met the step, power and tt wake rows (CI de50111, design notes), and the extracted core misses them. The wake-up code is right 16 to 44 ns after release at every corner, and the bias lines, whose wiring is far above the first floorplan's estimate, set the figure. The code error after a step comes from comparator 14, whose preamplifier recovers from a full-scale overdrive of the other sign too slowly by the first edge. The offset row is met by its sample set and not by a margin: other cuts that share every matched device read up to 4.53 mV (design notes, Offset against its limit). The design notes (doc/design_notes.rst) give the block results, the drawn core, the crossings, the failures met on the way and the attempts on every missed row. The design review (doc/design_review.rst) lists the cases found in the plan and in the design as built, with what covers each.
 
 The drawn core is 94.7 um by 1443.9 um (0.137 mm2): one column of 15 comparator slices at a 93.6 um pitch, with the 16 units of the ladder's string beside them, one a slice, the two 8R segments and the range switches under comparator 1, and the two 8 pF MIM capacitors over comparators 3 and 13. The plot (doc/core_layout.png, made by scripts/layout_png.py from build/layout/core.gds) is turned a quarter, so the column runs from the segments at the right to comparator 15 at the left.
 
@@ -81,22 +81,22 @@ The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Mag
 
 ## CPU time
 
-ngspice analysis time of the run "CI cd086b3" on 8 cores (1704 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 12,078 s it is over the 10,000 s that the project set itself, and the simulations take about 100 minutes on 2 cores, inside the 120 minutes that a CI run may take but with little room (listed in signoff/pending). The extracted core has about 1.5 times the schematic's devices. Every looser tolerance, trapezoidal integration and every longer step cap that was tried stopped some run with a time step too small, and merging the extraction's parallel fingers changes the simulated gate capacitance (design notes, CPU time).
+ngspice analysis time of the run "CI 38b78ca" on 8 cores (1673 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 11,774 s it is over the 10,000 s that the project set itself, and the simulations take about 98 minutes on 2 cores, inside the 120 minutes that a CI run may take but with little room (listed in signoff/pending). The extracted core has about 1.5 times the schematic's devices. Every looser tolerance, trapezoidal integration of the whole circuit and every longer step cap that was tried stopped some run with a time step too small or gave no gain, and merging the extraction's parallel fingers changes the simulated gate capacitance (design notes, CPU time). The offset deck alone runs on trapezoidal integration, checked on all its 360 runs.
 
 | Configuration | Bench | Runs | CPU time |
 |---|---|---|---|
-| core | core_step (extracted core alone) | 4 | 209 s |
-| lapseflash | ramp | 10 | 5452 s |
-| lapseflash | wake | 15 | 2282 s |
-| lapseflash | step | 8 | 1619 s |
-| lapseflash | offset | 360 | 984 s |
-| lapseflash | power | 2 | 847 s |
-| lapseflash | memory | 2 | 388 s |
-| lapseflash | quiet | 1 | 104 s |
-| lapseflash | powerdown | 3 | 85 s |
-| lapseflash | clockwake | 4 | 49 s |
-| lapseflash, planted fault | clockwake | 4 | 59 s |
-| total | | 413 | 12,078 s |
+| core | core_step (extracted core alone) | 4 | 188 s |
+| lapseflash | ramp | 10 | 5416 s |
+| lapseflash | wake | 15 | 2177 s |
+| lapseflash | step | 8 | 1596 s |
+| lapseflash | power | 2 | 865 s |
+| lapseflash | offset | 360 | 800 s |
+| lapseflash | memory | 2 | 415 s |
+| lapseflash | quiet | 1 | 111 s |
+| lapseflash | powerdown | 3 | 88 s |
+| lapseflash | clockwake | 4 | 54 s |
+| lapseflash, planted fault | clockwake | 4 | 63 s |
+| total | | 413 | 11,774 s |
 
 ## Files
 
