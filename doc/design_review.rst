@@ -213,7 +213,8 @@ row or bench that would catch it again.
        one transition, shorter wake and clock-restart records, each checked side by side
        (design notes, CPU time). The sum and the wall time are printed by .ci/run. With the
        extracted core in every whole-circuit bench the sum is over the 10,000 s ceiling,
-       because every looser tolerance, trapezoidal integration (damped or not) and every
-       longer step cap stopped some run with a time step too small, and merged fingers
-       change the simulated gate capacitance. It is listed in signoff/pending.
+       because every looser tolerance, trapezoidal integration of the whole circuit (damped
+       or not) and every longer step cap stopped some run with a time step too small or
+       saved no time, and merged fingers change the simulated gate capacitance. The offset
+       deck alone runs on trapezoidal integration. It is listed in signoff/pending.
      - CPU table of .ci/run and the README
