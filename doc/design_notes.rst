@@ -870,8 +870,8 @@ node, the offset ones against a reference deck that reads after real decisions (
 outside the project). The whole sum of this revision is in the README.
 
 A second round of trials ran on revision cd086b3 with ``signoff sim``, one bench and one
-corner a command, every run of the changed benches at every corner (about 40 runs a
-round), side by side with CI cd086b3. ngspice gives the same result for the same deck and
+corner a command, side by side with CI cd086b3. Most changes ran on every run of their
+bench at every corner; the rows that name fewer runs ran only those. ngspice gives the same result for the same deck and
 netlist on every run (the step run at tt narrow repeated CI cd086b3's figures to six
 digits), so a stop seen here comes back in CI.
 
