@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-all: encoder circuits/core.sp layout
+all: encoder flow circuits/core.sp layout
 
 # LOGIC
 encoder: build/encoder.sp
@@ -14,6 +14,18 @@ encoder: build/encoder.sp
 build/encoder.sp: rtl/encoder.sv scripts/encoder.ys scripts/netlist_spice.py
 	mkdir -p build
 	yosys -q -l build/encoder.log -s scripts/encoder.ys
+
+# ENCODER LAYOUT
+# The stock flow runs in build/flow. It is started afresh on every change, because its rules
+# do not rerun a stage whose settings alone have changed.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/encoder/base
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: rtl/encoder.sv $(wildcard flow/*)
+	rm -rf build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/build/flow finish > build/flow.log 2>&1 || \
+	  { echo "flow failed; see build/flow.log" >&2; exit 1; }
 
 # CORE NETLIST
 circuits/core.sp: circuits/core.py
@@ -58,7 +70,7 @@ bias_CORNERS := tt ss_cold ss_hot ff_hot
 clkgate_CORNERS := tt ss_hot
 ladder_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEPS := preamp regeneration bias clkgate ladder
-.PHONY: all encoder layout test typical signoff check rules clean crossings $(SWEEPS)
+.PHONY: all encoder flow layout test typical signoff check rules clean crossings $(SWEEPS)
 ladder crossings: circuits/core.sp
 
 $(SWEEPS):

@@ -3,14 +3,14 @@ lapseflash supply power with a full-scale input near Nyquist
 .include harness.inc
 
 * INPUT
-* 31 cycles of the input in 64 conversions, so the codes spread over the range.
+* 15 cycles of the input in 32 conversions, so the codes spread over the range.
 .param period = 4n
 .param vlow = {narrow > 0.5 ? 0.375 : 0.15}
 .param vhigh = {narrow > 0.5 ? 0.825 : 1.05}
 .csparam supply = {vdd}
-.param fin = {31/(64*period)}
+.param fin = {15/(32*period)}
 .param settle = {4*period}
-.param window = {64*period}
+.param window = {32*period}
 vin vin_source 0 sin({(vlow + vhigh)/2} {(vhigh - vlow)/2} {fin} {settle})
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2 - 100p} {period})
 vpd pd_source 0 0
@@ -25,10 +25,10 @@ set num_threads=1
 save vdda#branch vddd#branch vrefp#branch vibias#branch
 run
 rusage time
-meas tran analog_a avg i(vdda) from=16n to=272n
-meas tran digital_a avg i(vddd) from=16n to=272n
-meas tran ladder_a avg i(vrefp) from=16n to=272n
-meas tran ibias_a avg i(vibias) from=16n to=272n
+meas tran analog_a avg i(vdda) from=16n to=144n
+meas tran digital_a avg i(vddd) from=16n to=144n
+meas tran ladder_a avg i(vrefp) from=16n to=144n
+meas tran ibias_a avg i(vibias) from=16n to=144n
 let supply_mw = -(analog_a + digital_a)*supply*1000
 let analog_mw = -analog_a*supply*1000
 let digital_mw = -digital_a*supply*1000

@@ -192,6 +192,20 @@ decisions still unresolved 1.7 ns after the CLKC edge (1.9 ns to CLKD less 0.2 n
 1.7e-30 at ff_hot, narrow range, counting inputs on both sides of a trip point. The encoder
 synthesises to sg13g2_stdcell cells (``make encoder``).
 
+benches/encoder_tb.sv drives every one of the 32,768 values of T, bubbles included, through
+the encoder with CLKD running, and compares D two cycles later with a reference encoder of
+its own (a majority vote, then the sums of products written as loops). T changes on the
+falling edge, because the kit's cell models carry zero delays. scripts/logic_bench.py runs
+it on the RTL, on Yosys's netlist and on the stock flow's routed netlist with the kit's
+cell models in Icarus 13, and the reset test (benches/encoder_reset_tb.sv) holds RST_N low
+from time 0 with the clock running and counts X or Z on D from the first edge on. Icarus 12
+leaves the cell models' delayed clock and data undriven, so every gate-level output reads
+X there, and the bench refuses it. ``make flow`` runs OpenROAD-flow-scripts on the encoder
+(flow/config.mk) with the slow and fast Liberty, a 4 ns clock on CLKD and a 5% derate in the
+SDC, with the track pitches and routing layer adjustment that the platform's own settings
+miss. It takes about 45 s on two cores. scripts/flow_report.py reads the worst setup and
+hold slack of each corner and the routing, antenna and unrouted counts from its reports.
+
 Whole converter
 ---------------
 
@@ -456,6 +470,59 @@ extraction (CI acb058f). Against the schematic with estimated wire loads (CI de5
 VIN's wiring is mostly fringe to the substrate and wells, 52 to 65 aF/um for an isolated
 0.2 um wire, so its 1.3 mm riser alone holds 67 fF. A slice of half today's height is what
 would bring VIN near the 40 fF of the first floorplan.
+
+Model
+-----
+
+lapseflash/model.py is the converter as equations. The ladder gives each tap from the unit
+resistance (contacts included), the two range switches, the 50 ohm references and the 8-unit
+segments, and the dummies carry no current. Each comparator trips at its tap plus its own
+offset, and sees the pin voltage through its preamplifier's pole, while the pin sees the
+source through the column's pole. A decision is taken at each sampling instant with the
+comparator's input noise added, and the thermometer goes through the bubble filter and the
+sums of products of the encoder. The model reads its parameters from a file that block
+simulations write at the corner of the run (lapseflash/parameters.py), on the core as
+signoff supplies it, which is the drawn core's extraction.
+
+- An operating point in each range gives the taps and the voltages at the reference pins.
+  The unit and switch resistances are fitted to the wide range alone, and the narrow range
+  follows from them with both switches open, so a narrow segment that is not eight units
+  shows up as a difference from the transistors.
+- A DC sweep of VIN gives each comparator's static trip point, where its preamplifier's
+  outputs cross, and its gain there. Without mismatch the offsets are below 2 uV at tt,
+  so the thresholds are the taps.
+- AC runs at taps 2, 8 and 14, at their own trip points, give the preamplifiers' -3 dB
+  time constant (1.09 to 1.40 ns at tt, narrow, as one pole for both stages) and the
+  column's (0.65 ns narrow and 0.71 ns wide: 1 kohm against VIN's extracted load).
+- .noise at the same taps gives the output noise of each preamplifier, which we refer to
+  its input by its gain: 0.21 to 0.34 mV rms at tt. This is an estimate. ngspice has no
+  periodic noise analysis, and the noise of the StrongARM and the kickback are left out.
+
+The parameters of every run are in its folder as parameters.json. The three model benches
+run these simulations again each, because benches share no results:
+
+- agreement (tt, both ranges) runs the ramp bench's deck at 8 samples per LSB (124
+  samples, 520 ns) on the whole circuit and compares the 15 transitions of D with the
+  model's on the same source and sampling times. Both sides are read at the same samples,
+  so the difference is a multiple of 1/8 LSB. At tt every transistor transition lies one
+  sample (+0.127 LSB) above ideal, and the model's lie at +0.127 LSB for codes 1 to 7 and
+  +0.002 LSB for codes 8 to 15: 0.125 LSB in both ranges (``signoff sim`` on the revision
+  that added the model). The ideal transitions lie 0.002 LSB from a sample, so a shift of
+  a few uV moves a transition by a whole sample.
+- spectrum (every corner, both ranges) runs the model alone with 1024 samples of a sine at
+  509/1024 of the clock (124.3 MHz), full scale, and prints SNDR with and without the
+  noise estimate. At tt it gives 22.3 dB wide and 21.2 dB narrow, under the stretch row's
+  23 dB. The noise costs only 0.02 dB. The poles do: at 124 MHz the column keeps 0.89 of
+  the sine and the preamplifier 0.72, so the comparators see a sine of about 0.64 of full
+  scale, and an ideal 4-bit quantiser loses about 4 dB on that. A flash converter without a
+  sampler has this limit, and a faster preamplifier, not the comparator's noise, would
+  move it.
+- linearity (every corner, two mismatch samples) takes the ladder from its own operating
+  point and the offsets of many comparators with mismatch (see Linearity).
+
+The planted fault for the model (tests/faults/segment_unit_shorted.patch) draws and
+netlists one unit of the upper segment with both ends on TOP. With it the narrow taps lie
+0.29 to 0.74 LSB below the model's at tt, which the agreement row catches.
 
 Crossings
 ---------

@@ -76,6 +76,15 @@ def conversions(time, clk, vin, bits, rst_n, vdd, settle_cycles=3):
 
 # RAMP
 
+def rising_part(vin, *columns):
+    """Samples of a ramp record from the last one before the input rises to the first after it stops."""
+    rising = np.nonzero(np.diff(vin) > 1e-7)[0]
+    if len(rising) == 0:
+        raise RecordError("ramp input never rises")
+    keep = slice(rising[0], rising[-1] + 2)
+    return (vin[keep], *(column[keep] for column in columns))
+
+
 def ramp_figures(vin, codes, narrow):
     """Missing codes, backsteps and the largest transition error of a rising ramp."""
     low, high = transfer.span(narrow)

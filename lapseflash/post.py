@@ -35,13 +35,7 @@ def converted(folder, name, vdd, narrow, extra=()):
 def ramp(folder, vdd):
     narrow = environment("SIGNOFF_NARROW", int)
     _, (_, vin, codes) = converted(folder, "ramp.dat", vdd, narrow)
-
-    # samples on the flat start and end of the source are not part of the ramp
-    rising = np.nonzero(np.diff(vin) > 1e-7)[0]
-    if len(rising) == 0:
-        raise RecordError("ramp input never rises")
-    keep = slice(rising[0], rising[-1] + 2)
-    vin, codes = vin[keep], codes[keep]
+    vin, codes = measure.rising_part(vin, codes)
     figures = measure.ramp_figures(vin, codes, narrow)
     transitions = figures.pop("transitions")
     errors = (transitions - transfer.ideal_transitions(narrow)) / transfer.lsb(narrow)

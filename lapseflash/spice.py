@@ -30,7 +30,7 @@ def environment():
 
 
 def run(folder, name, body, header, netlist):
-    """Run one deck in folder and return {name: value} of the lines 'name = value' it prints.
+    """Run one deck in folder and return its log.
 
     The kit's start-up file is copied beside the deck, as the kit's own notes ask.
     The log stays as NAME.log, and its CPU time is echoed for the bench's total.
@@ -53,9 +53,14 @@ def run(folder, name, body, header, netlist):
     if done.returncode != 0 or failure:
         reason = failure.group(0) if failure else f"exit code {done.returncode}"
         raise RecordError(f"{deck}: ngspice failed ({reason})")
+    return log
+
+
+def values(log):
+    """{name: every value} of the lines 'name = value' of a log, in order."""
     found = {}
     for line in log.splitlines():
         match = VALUE.match(line)
         if match:
-            found[match.group(1).lower()] = float(match.group(2))
+            found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
     return found

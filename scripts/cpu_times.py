@@ -6,15 +6,20 @@ from collections import defaultdict
 from pathlib import Path
 
 PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+NO_SPICE = {"logic", "flow"}    # Icarus and the stock flow's reports, no ngspice run
 
 
 def main(root):
     totals = defaultdict(float)
     runs = defaultdict(int)
-    # Planted faults rerun their rows under CONFIG/faults/FAULT/run/spec, and count too.
-    for log in sorted(Path(root).rglob("spec/*/*/run.log")):
+    # Planted faults rerun their rows under CONFIG/faults/FAULT/run/spec, and count too. A command
+    # bench echoes the CPU time of each of its ngspice runs into its command.log.
+    logs = [*Path(root).rglob("spec/*/*/run.log"), *Path(root).rglob("spec/*/*/command.log")]
+    for log in sorted(logs):
         parts = log.relative_to(root).parts
         config, bench = parts[0], parts[-3]
+        if bench in NO_SPICE:
+            continue
         if parts[1] == "faults":
             config = f"{config} fault"
         times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
