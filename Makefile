@@ -62,6 +62,11 @@ check: test rules signoff
 rules: build/layout/core.gds
 	$(PYTHON) scripts/layout_rules.py build/layout/core.gds
 
+# DATASHEET PLOTS
+# From the records of the last signoff run of lapseflash.toml; RUN names that run on each plot.
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/lapseflash doc --run "$(RUN)"
+
 # BLOCK SWEEPS OUTSIDE SIGN-OFF
 # Each runs one block bench at its corners and leaves the log in build/BENCH/CORNER.
 preamp_CORNERS := tt ss_cold ss_hot ff_hot
@@ -70,7 +75,7 @@ bias_CORNERS := tt ss_cold ss_hot ff_hot
 clkgate_CORNERS := tt ss_hot
 ladder_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEPS := preamp regeneration bias clkgate ladder
-.PHONY: all encoder flow layout test typical signoff check rules clean crossings $(SWEEPS)
+.PHONY: all encoder flow layout test typical signoff check rules plots clean crossings $(SWEEPS)
 ladder crossings: circuits/core.sp
 
 $(SWEEPS):

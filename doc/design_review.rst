@@ -40,9 +40,11 @@ the case, or the part that will bring it where that part is not built yet.
      - At an offset sigma of 4.0 mV the 99th percentile of INL is 0.62 LSB, over 0.6 LSB.
        At 3.6 mV, with sigma estimated from 30 offsets, the row failed for about 20% of seeds.
      - Offset targets of 3.0 mV at the narrow taps and 3.2 mV at 0.2 and 1.0 V, 60
-       comparators a linearity run, a Gaussian fit per tap and draws from the fit.
-     - linearity bench and its unit test on synthetic offsets at 3.0, 3.6 and 4.0 mV (not
-       built yet, listed in signoff/pending)
+       comparators a linearity run, a Gaussian fit per tap and draws from the fit. Built
+       with 45 comparators a sample (three converters, one deck each) for CPU time, and a fit
+       that pools every comparator: a mean quadratic and a variance linear in common mode.
+     - linearity rows at every corner with two samples; tests/test_linearity.py on synthetic
+       offsets at 3.0, 3.6 and 4.0 mV and in reverse order
    * - DR4
      - serious
      - VIN stayed put through power-down, so D already held the right code at release, and a
@@ -56,7 +58,8 @@ the case, or the part that will bring it where that part is not built yet.
      - The first agreement ramp ran 1.06 us, and the offset and whole-circuit runs came to
        45 to 55 minutes on 8 cores before faults, extraction and the flow.
      - Offsets by successive approximation in one run, two half-range agreement ramps,
-       whole-circuit transients under 600 ns, and CPU time printed for every bench.
+       whole-circuit transients under 600 ns, and CPU time printed for every bench. Built
+       with one agreement ramp of 520 ns a range at 8 samples per LSB.
      - CPU time table in the CI log and the README
    * - DR6
      - moderate

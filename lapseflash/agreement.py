@@ -49,9 +49,7 @@ def main():
     narrow = post.environment("SIGNOFF_NARROW", int)
     folder, vdd = setting["folder"], setting["vdd"]
 
-    measured = parameters.measure(folder, setting["header"], setting["netlist"], vdd, narrow, noise=False)
-    parameters.write(folder / "parameters.json", measured)
-    converter = model.load(folder / "parameters.json", narrow)
+    converter = parameters.converter(setting, narrow, noise=False)
 
     spice.run(folder, "ramp", ramp_deck(narrow), setting["header"], setting["netlist"])
     data, (times, vin, codes) = post.converted(folder, "ramp.dat", vdd, narrow)
@@ -66,6 +64,7 @@ def main():
     print("model transition errors (LSB):      " + " ".join(f"{x:+.3f}" for x in (model_points - ideal) / step))
     print(f"resolution_lsb = {1 / PER_LSB:.6g}")
     print(f"unit_ohm = {converter.ladder.unit_ohm:.6g}")
+    print(f"ladder_error_lsb = {model.ladder_error_lsb(folder / 'parameters.json', narrow):.6g}")
     print(f"column_tau_ns = {1e9 * converter.column_tau_s:.6g}")
     print(f"max_transition_error_lsb = {float(np.max(np.abs(model_points - transistor_points)) / step):.6g}")
     return 0

@@ -222,6 +222,13 @@ def load(path, narrow):
     return Converter(ladder, narrow, entry["offsets_v"], column, entry["preamp_tau_s"], entry["noise_v"])
 
 
+def ladder_error_lsb(path, narrow):
+    """Largest difference between the model's taps and the measured taps of a range, in LSB."""
+    converter = load(path, narrow)
+    measured = np.asarray(json.loads(Path(path).read_text())["narrow" if narrow else "wide"]["taps_v"])
+    return float(np.max(np.abs(converter.ladder.taps(narrow) - measured)) / transfer.lsb(narrow))
+
+
 def check_vectors(path, entry, names):
     for name in names:
         values = entry[name]

@@ -15,7 +15,7 @@ import math
 
 import numpy as np
 
-from . import spice, transfer
+from . import model, spice, transfer
 from .record import RecordError
 
 COMPARATORS = 15
@@ -197,3 +197,13 @@ def measure(folder, header, netlist, vdd, narrow, noise=True):
 
 def write(path, parameters):
     path.write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+def converter(setting, narrow, noise):
+    """The model of one range on parameters measured at the corner of a command bench's run.
+
+    The parameters stay in the run's folder as parameters.json.
+    """
+    folder = setting["folder"]
+    write(folder / "parameters.json", measure(folder, setting["header"], setting["netlist"], setting["vdd"], narrow, noise))
+    return model.load(folder / "parameters.json", narrow)

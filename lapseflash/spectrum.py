@@ -48,15 +48,14 @@ def main():
     narrow = post.environment("SIGNOFF_NARROW", int)
     folder = setting["folder"]
 
-    measured = parameters.measure(folder, setting["header"], setting["netlist"], setting["vdd"], narrow, noise=True)
-    parameters.write(folder / "parameters.json", measured)
-    converter = model.load(folder / "parameters.json", narrow)
+    converter = parameters.converter(setting, narrow, noise=True)
 
     quiet = sndr_db(sine_codes(converter, narrow))
     noisy = sndr_db(sine_codes(converter, narrow, np.random.default_rng(NOISE_SEED)))
     print("comparator noise is an estimate from .noise of the preamplifiers, latch noise left out")
     print(f"input_mhz = {CYCLES / SAMPLES * RATE / 1e6:.6g}")
     print(f"noise_estimate_mv = {1000 * float(np.max(converter.noise_v)):.6g}")
+    print(f"ladder_error_lsb = {model.ladder_error_lsb(folder / 'parameters.json', narrow):.6g}")
     print(f"sndr_noiseless_db = {quiet:.6g}")
     print(f"sndr_db = {noisy:.6g}")
     return 0

@@ -151,3 +151,10 @@ def test_noise_lowers_the_sndr():
     converter.noise_v = np.full(15, 0.3 * transfer.lsb(1))
     noisy = spectrum.sndr_db(spectrum.sine_codes(converter, 1, np.random.default_rng(1)))
     assert noisy < 24.5
+
+
+def test_ladder_error_reads_a_shifted_narrow_tap(tmp_path):
+    parameters = parameter_set()
+    assert model.ladder_error_lsb(write(tmp_path, parameters), 1) == pytest.approx(0, abs=1e-9)
+    parameters["narrow"]["taps_v"][7] -= 0.3 * transfer.lsb(1)
+    assert model.ladder_error_lsb(write(tmp_path, parameters), 1) == pytest.approx(0.3)
