@@ -504,11 +504,12 @@ run these simulations again each, because benches share no results:
 - agreement (tt, both ranges) runs the ramp bench's deck at 8 samples per LSB (124
   samples, 520 ns) on the whole circuit and compares the 15 transitions of D with the
   model's on the same source and sampling times. Both sides are read at the same samples,
-  so the difference is a multiple of 1/8 LSB. At tt every transistor transition lies one
-  sample (+0.127 LSB) above ideal, and the model's lie at +0.127 LSB for codes 1 to 7 and
-  +0.002 LSB for codes 8 to 15: 0.125 LSB in both ranges (``signoff sim`` on the revision
-  that added the model). The ideal transitions lie 0.002 LSB from a sample, so a shift of
-  a few uV moves a transition by a whole sample.
+  so the difference is a multiple of 1/8 LSB. In CI 9e8e33f the narrow range's transistor
+  transitions all lie one sample (+0.127 LSB) above ideal, and the model's lie there for
+  codes 1 to 7 and at +0.002 LSB for codes 8 to 15. In the wide range both lie at +0.127
+  LSB for codes 1 to 7 and +0.002 LSB above, but for the model's transition 15 at -0.123
+  LSB. Both ranges read 0.125 LSB. The ideal transitions lie 0.002 LSB from a sample, so a
+  shift of a few uV moves a transition by a whole sample.
 - spectrum (every corner, both ranges) runs the model alone with 1024 samples of a sine at
   509/1024 of the clock (124.3 MHz), full scale, and prints SNDR with and without the
   noise estimate. At tt it gives 22.3 dB wide and 21.2 dB narrow, under the stretch row's
@@ -518,11 +519,66 @@ run these simulations again each, because benches share no results:
   sampler has this limit, and a faster preamplifier, not the comparator's noise, would
   move it.
 - linearity (every corner, two mismatch samples) takes the ladder from its own operating
-  point and the offsets of many comparators with mismatch (see Linearity).
+  point and the offsets of 45 comparators with mismatch, described below.
 
+The spectrum bench also prints the largest difference between the model's taps and the
+extraction's (project row model_ladder, 0.1 LSB at tt). It is below 0.01 LSB at every corner.
 The planted fault for the model (tests/faults/segment_unit_shorted.patch) draws and
 netlists one unit of the upper segment with both ends on TOP. With it the narrow taps lie
-0.29 to 0.74 LSB below the model's at tt, which the agreement row catches.
+0.29 to 0.74 LSB below the model's at tt: model_ladder reads 0.739 LSB, and the agreement
+row, run once on a patched copy outside CI, 2.00 LSB. The fault is aimed at model_ladder,
+because a rerun of the agreement row would cost about 1,240 s of CI's CPU time.
+
+Linearity
+~~~~~~~~~
+
+The linearity bench (lapseflash/linearity.py, lapseflash/offsets.py) searches the trip points
+of three converters' comparators, 15 each at the narrow taps, by the offset bench's successive
+approximation, each converter in a deck of its own with its own bias generator and host
+mirror and a mismatch seed of its own (the sample's seed, plus 1000 for each further
+converter). The step comes 1.75 ns after the CLKC edge, because at ss_cold a decision on a few
+uV took up to 1.5 ns, and a search step taken while a StrongARM was still undecided fails
+the run beyond 0.125 mV. The fit per tap pools every comparator: the mean is a quadratic in
+common mode and the variance linear in it. The mean of a tap's own three copies would carry
+sigma/sqrt(3) into every draw and raise the INL percentile by about 14%. 200 converters are
+drawn from the fit onto the taps of the ladder's operating point in the same sample (with
+the rppd mismatch), and the 99th percentiles of their largest absolute DNL and end-point INL are
+the figures. On synthetic offsets without a ladder error the INL percentile is 0.599 LSB at
+4.0 mV and 0.577 LSB at 3.85 mV (median of 400 seeds), close to the 0.62 and 0.578 LSB of the
+design reviews.
+
+.. list-table:: Linearity, CI 9e8e33f, two samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - DNL, 99% (LSB)
+     - INL, 99% (LSB)
+     - Fitted sigma over the taps
+   * - tt
+     - 0.401, 0.437
+     - 0.346, 0.482
+     - 2.3 to 2.9 mV
+   * - ss_cold
+     - 0.468, 0.500
+     - 0.460, 0.522
+     - 1.6 to 3.6 mV
+   * - ss_hot
+     - 0.431, 0.513
+     - 0.424, 0.523
+     - 1.7 to 3.7 mV
+   * - ff_hot
+     - 0.412, 0.504
+     - 0.357, 0.499
+     - 2.5 to 3.0 mV
+   * - ff_low_hot
+     - 0.385, 0.430
+     - 0.379, 0.471
+     - 1.9 to 3.0 mV
+
+The fitted sigma at the narrow taps stays under the offset row's 3.85 mV at 1.0 V, and the
+rows are met with 0.08 LSB of margin on INL. A run of the same bench with all 45 comparators
+in one deck, which drew other mismatch, gave 0.5957 LSB at ss_cold, so the margin depends on
+the draw, and design review case R11's second-stage fix is still wanted.
 
 Crossings
 ---------
@@ -678,6 +734,14 @@ Design failures
   the end of the wake record, and the post stopped, so the wake_reference row of that run
   had no value either. A run with an unsettled line now gives no wake time and keeps its
   other figures.
+- ngspice has no round() in parameter expressions, so a ramp deck whose sample count was
+  computed from its samples per LSB stopped at parsing. The count is now a plain number.
+- The linearity bench's converters in decks of their own all drew the same mismatch,
+  because the header's seed holds for the whole deck and a later .option seed does not
+  override it. Each converter's deck now gets a copy of the header with a seed of its own.
+- The ladder's operating point with the comparator tails unbiased failed every stepping
+  method at ss_cold and fell back to ngspice's transient operating point (16 s). The tails
+  are biased there now, and the taps agree within 3 uV.
 - The second comparator pass raised the gain at tt to 7.5, but at ss_hot and a 1.0 V
   common mode the NMOS pair's drains sat only 0.11 V above its sources and the gain fell to
   3.3, which is case S1 again. That pass was not kept.
@@ -1040,3 +1104,54 @@ again. A cut that keeps every figure
 needs either an integration that does not stop after long steps into a decision (which
 would allow trapezoidal integration or a 400 ps cap, about 20 to 30% off the ramp),
 together with the merged fingers once the question above is settled.
+
+A third round came with the model's benches and the fifth corner, ff_low_hot, which added
+about 1,950 s to the sum (``signoff sim`` at ff_low_hot: ramp 4 x 250 to 300 s, step 2 x
+220 s, wake 3 x 190 to 240 s, offset 90 samples and the core alone). Each change below ran
+on the runs named, side by side with the deck before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before
+     - After
+   * - ramp, ff_low_hot, both ranges and both rates
+     - 4 samples per LSB (62 samples) instead of 8 (123), the same tolerances and cap
+     - 491 to 585 s a 250 MS/s run at the other corners (CI cd086b3)
+     - 298 and 303 s at 250 MS/s, 242 and 247 s at 500 MS/s; largest error 0.253 LSB at
+       250 MS/s. Each transition is placed within 0.125 LSB, an eighth of the 1 LSB limit.
+       Adopted; the agreement bench keeps 8 samples per LSB
+   * - power, tt, both ranges
+     - 15 input cycles in 32 conversions instead of 31 in 64
+     - 421 and 426 s, 3.0916 and 3.0078 mW (CI cd086b3)
+     - 218 and 219 s, 3.0885 and 3.0151 mW. Adopted
+   * - agreement, tt, both ranges
+     - its transistor ramp on the core, the bias generator and the clock buffer alone,
+       thermometer read at each T, instead of the whole circuit
+     - 622 and 624 s (whole circuit, outside signoff)
+     - 566 and 574 s, the same transitions. Not adopted: 9% less for a ramp that is not the
+       typical ramp of the whole circuit
+   * - linearity, tt and ss_cold, two samples
+     - three converters of 15 comparators in one deck each instead of one deck of 45, each
+       converter with a mismatch seed of its own
+     - 148 to 185 s a sample (one deck of 45; four converters in one deck took up to 276 s
+       at ss_cold, over the 4 minutes a sample)
+     - 101 to 126 s a sample at every corner. Adopted. Cost grows faster than the comparator
+       count in one deck, because every mismatch instance holds a model of its own
+   * - memory, ff_hot
+     - left out of CI, the row at tt alone
+     - 176 s (CI cd086b3), 0.90 mV with a resolution of 0.88 mV
+     - the ff_hot figure stays the one of CI 38b78ca
+   * - planted ladder fault
+     - aimed at model_ladder, whose bench runs no transient, instead of model_agreement
+     - two agreement runs, about 1,240 s, reading 2.00 LSB with the fault (``signoff sim``
+       on a patched copy)
+     - two spectrum runs at tt, about 80 s, reading 0.739 LSB with the fault
+
+The agreement row needs a ramp of the whole circuit at 8 samples per LSB in both ranges
+(about 1,240 s) and the linearity row 45 comparator searches a sample at every corner
+(about 1,140 s), and neither has a cheaper form that keeps its resolution. Together with the
+fifth corner the sum is over the 12,000 s ceiling (README, CPU time), and it stays listed
+in signoff/pending.

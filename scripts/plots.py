@@ -5,6 +5,7 @@
 """
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lapseflash import agreement, measure, model, record, transfer  # noqa: E402
+from lapseflash import linearity, measure, model, post, record  # noqa: E402
 
 parser = argparse.ArgumentParser()
 parser.add_argument("runs", type=Path, help="signoff's output folder of lapseflash.toml")
@@ -40,37 +41,7 @@ def save(figure, name):
     print(arguments.out / name)
 
 
-# TRANSFER CURVE, DNL AND INL
-# The agreement bench's transistor ramp at tt in the narrow range, with the model's curve on it.
-run = folder("agreement", "tt_narrow_1")
-data = record.read(run / "agreement.dat", ["v(clk)", "v(vin_source)", "v(rst_n)", "v(narrow)", *agreement.THERMOMETER])
-times, vin, codes = agreement.thermometer_codes(data, VDD)
-vin, times, codes = measure.rising_part(vin, times, codes)
-converter = model.load(run / "parameters.json", 1)
-modelled = converter.convert(data["time"], data["v(vin_source)"], times)
-points = measure.ramp_figures(vin, codes, 1)["transitions"]
-width = np.diff(points)
-lsb = (points[-1] - points[0]) / 14
-dnl = width / lsb - 1
-inl = (points - (points[0] + lsb * np.arange(15))) / lsb
-
-figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=False)
-top.step(1000 * vin, codes, where="post", label="transistors, extracted core")
-top.step(1000 * vin, modelled, where="post", linestyle="--", label="model")
-top.set_xlabel("VIN (mV)")
-top.set_ylabel("code")
-top.legend(loc="upper left")
-top.set_title(f"Narrow range at tt, 8 samples per LSB ({arguments.run})", fontsize=9)
-middle.bar(np.arange(1, 15), dnl)
-middle.set_ylabel("DNL (LSB)")
-middle.set_xlabel("code")
-bottom.bar(np.arange(1, 16), inl)
-bottom.set_ylabel("INL (LSB)")
-bottom.set_xlabel("transition")
-save(figure, "transfer.png")
-
-# SPREAD OF INL OVER THE DRAWS
-# The linearity bench's 200 converters at the corner with the highest 99th percentile.
+# LINEARITY RUN WITH THE HIGHEST INL PERCENTILE
 worst, worst_value = None, -1.0
 for path in sorted(spec.glob("linearity/*/linearity.json")):
     result = json.loads(path.read_text())
@@ -79,6 +50,41 @@ for path in sorted(spec.glob("linearity/*/linearity.json")):
 if worst is None:
     sys.exit(f"{spec}/linearity: no linearity.json")
 result = json.loads(worst.read_text())
+seeds = re.findall(r"\bseed=(\d+)", (worst.parent / "header.spice").read_text())
+if len(seeds) != 1:
+    sys.exit(f"{worst.parent}/header.spice: no single seed")
+taps, trips = np.array(result["taps_v"]), np.array(result["trips_v"])
+means, sigmas = linearity.fit(trips, taps)
+dnl, inl = linearity.dnl_inl(linearity.draw(taps, means, sigmas, int(seeds[0])))
+
+# TRANSFER CURVE, DNL AND INL
+# The agreement bench's transistor ramp at tt in the narrow range with the model's curve on it,
+# and the spread of DNL and INL of the converters drawn in that linearity run.
+run = folder("agreement", "tt_narrow_1")
+data, (times, vin, codes) = post.converted(run, "ramp.dat", VDD, 1)
+vin, times, codes = measure.rising_part(vin, times, codes)
+converter = model.load(run / "parameters.json", 1)
+modelled = converter.convert(data["time"], data["v(vin_source)"], times)
+
+figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.4))
+top.step(1000 * vin, codes, where="post", label="transistors, extracted core, tt")
+top.step(1000 * vin, modelled, where="post", linestyle="--", label="model, tt")
+top.set_xlabel("VIN (mV)")
+top.set_ylabel("code")
+top.legend(loc="upper left")
+top.set_title(f"Narrow range ({arguments.run})", fontsize=9)
+for axes, values, label, first in ((middle, dnl, "DNL (LSB)", 1), (bottom, inl, "INL (LSB)", 1)):
+    index = np.arange(first, first + values.shape[1])
+    axes.fill_between(index, np.percentile(values, 0.5, axis=0), np.percentile(values, 99.5, axis=0),
+                      step="mid", alpha=0.4, label="99% of 200 drawn converters")
+    axes.step(index, np.median(values, axis=0), where="mid", label="median")
+    axes.set_ylabel(label)
+    axes.legend(loc="upper right", fontsize=7)
+middle.set_xlabel(f"code ({worst.parent.name})")
+bottom.set_xlabel("transition")
+save(figure, "transfer.png")
+
+# SPREAD OF INL OVER THE DRAWS
 figure, axes = plt.subplots(figsize=(6.4, 3.2))
 axes.hist(result["inl_max_lsb"], bins=25)
 axes.axvline(result["inl_p99_lsb"], color="k", linestyle="--", label=f"99th percentile {result['inl_p99_lsb']:.3f} LSB")
