@@ -484,6 +484,8 @@ sums of products of the encoder. The model reads its parameters from a file that
 simulations write at the corner of the run (lapseflash/parameters.py), on the core as
 signoff supplies it, which is the drawn core's extraction.
 
+The figures below are from the runs of CI 9e8e33f unless a run is named.
+
 - An operating point in each range gives the taps and the voltages at the reference pins.
   The unit and switch resistances are fitted to the wide range alone, and the narrow range
   follows from them with both switches open, so a narrow segment that is not eight units
@@ -492,10 +494,12 @@ signoff supplies it, which is the drawn core's extraction.
   outputs cross, and its gain there. Without mismatch the offsets are below 2 uV at tt,
   so the thresholds are the taps.
 - AC runs at taps 2, 8 and 14, at their own trip points, give the preamplifiers' -3 dB
-  time constant (1.09 to 1.40 ns at tt, narrow, as one pole for both stages) and the
-  column's (0.65 ns narrow and 0.71 ns wide: 1 kohm against VIN's extracted load).
+  time constant (1.09 to 1.40 ns at tt, narrow, as one pole for both stages, and 0.93 to
+  1.61 ns over the corners) and the column's (0.65 ns narrow and 0.71 ns wide at tt, 0.61
+  to 0.78 ns over the corners: 1 kohm against VIN's extracted load).
 - .noise at the same taps gives the output noise of each preamplifier, which we refer to
-  its input by its gain: 0.21 to 0.34 mV rms at tt. This is an estimate. ngspice has no
+  its input by its gain: 0.21 to 0.35 mV rms at tt, 0.20 to 0.41 mV over the corners.
+  This is an estimate. ngspice has no
   periodic noise analysis, and the noise of the StrongARM and the kickback are left out.
 
 The parameters of every run are in its folder as parameters.json. The three model benches
@@ -512,8 +516,8 @@ run these simulations again each, because benches share no results:
   shift of a few uV moves a transition by a whole sample.
 - spectrum (every corner, both ranges) runs the model alone with 1024 samples of a sine at
   509/1024 of the clock (124.3 MHz), full scale, and prints SNDR with and without the
-  noise estimate. At tt it gives 22.3 dB wide and 21.2 dB narrow, under the stretch row's
-  23 dB. The noise costs only 0.02 dB. The poles do: at 124 MHz the column keeps 0.89 of
+  noise estimate. At tt it gives 22.3 dB wide and 21.2 dB narrow, and 20.2 to 22.7 dB over
+  the corners, under the stretch row's 23 dB. The noise costs at most 0.04 dB. The poles do: at 124 MHz the column keeps 0.89 of
   the sine and the preamplifier 0.72, so the comparators see a sine of about 0.64 of full
   scale, and an ideal 4-bit quantiser loses about 4 dB on that. A flash converter without a
   sampler has this limit, and a faster preamplifier, not the comparator's noise, would
@@ -525,8 +529,8 @@ The spectrum bench also prints the largest difference between the model's taps a
 extraction's (project row model_ladder, 0.1 LSB at tt). It is below 0.01 LSB at every corner.
 The planted fault for the model (tests/faults/segment_unit_shorted.patch) draws and
 netlists one unit of the upper segment with both ends on TOP. With it the narrow taps lie
-0.29 to 0.74 LSB below the model's at tt: model_ladder reads 0.739 LSB, and the agreement
-row, run once on a patched copy outside CI, 2.00 LSB. The fault is aimed at model_ladder,
+0.29 to 0.74 LSB below the model's at tt: model_ladder reads 0.739 LSB (CI 9e8e33f, faults),
+and the agreement row 2.00 LSB (``signoff sim`` on a patched copy of revision ae947eb). The fault is aimed at model_ladder,
 because a rerun of the agreement row would cost about 1,240 s of CI's CPU time.
 
 Linearity
