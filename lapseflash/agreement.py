@@ -71,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, model.ModelError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.command("agreement", main))

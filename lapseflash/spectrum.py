@@ -62,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, model.ModelError) as error:
-        print(f"spectrum: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.command("spectrum", main))

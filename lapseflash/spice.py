@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from .record import RecordError
@@ -64,3 +65,12 @@ def values(log):
         if match:
             found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
     return found
+
+
+def command(name, main):
+    """Exit code of a command bench's main, with the reason on stderr where a record failed."""
+    try:
+        return main()
+    except RecordError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
