@@ -19,38 +19,38 @@ Every block is transistors, and the core (ladder and 15 comparators) is drawn in
 
 Every figure comes from `signoff run signoff/lapseflash.toml` or `signoff run signoff/core.toml` in "CI 9e8e33f", the .ci/run on a fresh clone of commit 9e8e33f, whose circuits, benches and model are those of this revision. "Extracted" means the whole circuit with the drawn core as Magic extracts it, and the bias generator, clock buffer and encoder as transistors of the kit. The offset row simulates one comparator's schematic with mismatch, as the specification asks, and the clock rows simulate the clock buffer alone. "Model" figures run the model on parameters that its bench measures at the same corner on the extracted core (and, for the linearity rows, on the comparator's schematic with mismatch). Unless noted, each figure is the worst over the corners that the row names, five of them since the lock gained ff_low_hot (ff, 1.08 V, 100 C).
 
-| Row | Limit | Value | Where (worst) | Source | Status |
-|---|---|---|---|---|---|
-| codes missing on the ramp, tt | 0 | 0 | both ranges | extracted | met |
-| code steps against the ramp, tt | 0 | 0 | both ranges | extracted | met |
-| transition error on the ramp, 250 MS/s | 1 LSB | 0.253 LSB | every corner, 4 samples per LSB | extracted | met |
-| code error after full-scale steps | 1 LSB | 2.1 LSB; 1.1 LSB at tt, ss_cold and ss_hot narrow and ff_hot wide | ff_low_hot, narrow | extracted | missed, pending |
-| input and ladder lag after a step (project row) | 0.68 LSB | 0.604 LSB | ff_low_hot, narrow | extracted | met |
-| comparator offset sigma, 30 samples | 4 mV | 5.96 mV; 3.85 mV at the other corners | ff_low_hot, 1.0 V | schematic comparator | missed at ff_low_hot, pending |
-| DNL, narrow, 99% of 200 draws | 0.75 LSB | 0.513 LSB | ss_hot, sample 2 | model | met |
-| INL, narrow, 99% of 200 draws | 0.6 LSB | 0.523 LSB | ss_hot, sample 2 | model | met |
-| supply power, 250 MS/s, tt | 3 mW | 3.09 mW (3.02 mW wide) | narrow | extracted | missed, pending |
-| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | extracted | reported |
-| power-down current, ff_hot, from the idle state | 20 uA | 7.70 uA | clock held high | extracted | met |
-| power-down current with RST_N low and the clock running (project row) | 20 uA | 11.2 uA | ff_hot | extracted | met |
-| time to fall below 20 uA after PD (stretch) | none | 85.0 ns | ff_hot | extracted | reported |
-| CLK cycles from PD release to CLKC (project row) | 3 | 2.60 cycles | ss_cold | schematic clock buffer | met |
-| highest CLKC in power-down, clock running (project row) | 0.1 of VDDD | 7.5e-6 of VDDD | ff_low_hot | schematic clock buffer | met |
-| wake-up to the first correct code, from the idle state | 40 ns | 48.1 ns, and no value at ss_cold tap 8; 25.0 to 38.3 ns at ff_hot taps 8 and 14 and ff_low_hot taps 2 and 8 | ss_cold, tap 2 | extracted | missed, pending |
-| code without power-down against ideal (project row) | 1 LSB | 0 LSB | every corner and tap | extracted | met |
-| wake-up after a PD pulse of 3, 6 or 14 ns, tt (project row) | 40 ns | 36.6 to 37.7 ns | tap 8 | extracted | met |
-| comparator memory, half-shift of transition 8, tt (stretch) | none | 0.90 mV, with 0.88 mV resolution | | extracted | reported |
-| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.506 LSB | narrow | extracted | met |
-| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | extracted | met |
-| model against transistors, transitions of the typical ramp | 0.25 LSB | 0.125 LSB, one sample of the 8-per-LSB ramp | both ranges | model and extracted | met |
-| model's taps against the extraction's, tt (project row) | 0.1 LSB | 4.3e-6 LSB, under 0.01 LSB at every corner | narrow | model and extracted | met |
-| SNDR near Nyquist, noise an estimate (stretch) | 23 dB | 20.2 dB; 21.2 and 22.3 dB at tt | ff_low_hot, wide | model | missed, listed |
-| encoder testbench failures, RTL, synthesised and routed | 0 | 0 of 3 x 32,768 words | | logic | met |
-| encoder outputs unknown after reset | 0 | 0 | | logic | met |
-| setup and hold slack of the routed encoder, 5% derate | 0 ns | 2.437 ns (slow) and 0.219 ns (fast) | | flow | met |
-| routing, antenna and unrouted violations | 0 | 0 | | flow | met |
-| drawn core: DRC errors, LVS, area | 0, match | 0, match, 0.137 mm2 | | layout | met |
-| wrong thermometer bits of the core after full-scale steps (project row) | 0 | 2; 0 at the other corners | ff_low_hot | extracted core alone | missed at ff_low_hot, pending |
+| Row | Limit | Value | Where (worst) | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| codes missing on the ramp, tt | 0 | 0 | both ranges | extracted | met | CI 9e8e33f |
+| code steps against the ramp, tt | 0 | 0 | both ranges | extracted | met | CI 9e8e33f |
+| transition error on the ramp, 250 MS/s | 1 LSB | 0.253 LSB | every corner, 4 samples per LSB | extracted | met | CI 9e8e33f |
+| code error after full-scale steps | 1 LSB | 2.1 LSB; 1.1 LSB at tt, ss_cold and ss_hot narrow and ff_hot wide | ff_low_hot, narrow | extracted | missed, pending | CI 9e8e33f |
+| input and ladder lag after a step (project row) | 0.68 LSB | 0.604 LSB | ff_low_hot, narrow | extracted | met | CI 9e8e33f |
+| comparator offset sigma, 30 samples | 4 mV | 5.96 mV; 3.85 mV at the other corners | ff_low_hot, 1.0 V | schematic comparator | missed at ff_low_hot, pending | CI 9e8e33f |
+| DNL, narrow, 99% of 200 draws | 0.75 LSB | 0.513 LSB | ss_hot, sample 2 | model | met | CI 9e8e33f |
+| INL, narrow, 99% of 200 draws | 0.6 LSB | 0.523 LSB | ss_hot, sample 2 | model | met | CI 9e8e33f |
+| supply power, 250 MS/s, tt | 3 mW | 3.09 mW (3.02 mW wide) | narrow | extracted | missed, pending | CI 9e8e33f |
+| ladder reference current, tt | none | 27.9 uA narrow, 55.2 uA wide | | extracted | reported | CI 9e8e33f |
+| power-down current, ff_hot, from the idle state | 20 uA | 7.70 uA | clock held high | extracted | met | CI 9e8e33f |
+| power-down current with RST_N low and the clock running (project row) | 20 uA | 11.2 uA | ff_hot | extracted | met | CI 9e8e33f |
+| time to fall below 20 uA after PD (stretch) | none | 85.0 ns | ff_hot | extracted | reported | CI 9e8e33f |
+| CLK cycles from PD release to CLKC (project row) | 3 | 2.60 cycles | ss_cold | schematic clock buffer | met | CI 9e8e33f |
+| highest CLKC in power-down, clock running (project row) | 0.1 of VDDD | 7.5e-6 of VDDD | ff_low_hot | schematic clock buffer | met | CI 9e8e33f |
+| wake-up to the first correct code, from the idle state | 40 ns | 48.1 ns, and no value at ss_cold tap 8; 25.0 to 38.3 ns at ff_hot taps 8 and 14 and ff_low_hot taps 2 and 8 | ss_cold, tap 2 | extracted | missed, pending | CI 9e8e33f |
+| code without power-down against ideal (project row) | 1 LSB | 0 LSB | every corner and tap | extracted | met | CI 9e8e33f |
+| wake-up after a PD pulse of 3, 6 or 14 ns, tt (project row) | 40 ns | 36.6 to 37.7 ns | tap 8 | extracted | met | CI 9e8e33f |
+| comparator memory, half-shift of transition 8, tt (stretch) | none | 0.90 mV, with 0.88 mV resolution | | extracted | reported | CI 9e8e33f |
+| transition error on the ramp, 500 MS/s, tt (stretch) | 1 LSB | 0.506 LSB | narrow | extracted | met | CI 9e8e33f |
+| codes missing on the ramp, 500 MS/s, tt (stretch) | 0 | 0 | both ranges | extracted | met | CI 9e8e33f |
+| model against transistors, transitions of the typical ramp | 0.25 LSB | 0.125 LSB, one sample of the 8-per-LSB ramp | both ranges | model and extracted | met | CI 9e8e33f |
+| model's taps against the extraction's, tt (project row) | 0.1 LSB | 4.3e-6 LSB, under 0.01 LSB at every corner | narrow | model and extracted | met | CI 9e8e33f |
+| SNDR near Nyquist, noise an estimate (stretch) | 23 dB | 20.2 dB; 21.2 and 22.3 dB at tt | ff_low_hot, wide | model | missed, listed | CI 9e8e33f |
+| encoder testbench failures, RTL, synthesised and routed | 0 | 0 of 3 x 32,768 words | | logic | met | CI 9e8e33f |
+| encoder outputs unknown after reset | 0 | 0 | | logic | met | CI 9e8e33f |
+| setup and hold slack of the routed encoder, 5% derate | 0 ns | 2.437 ns (slow) and 0.219 ns (fast) | | flow | met | CI 9e8e33f |
+| routing, antenna and unrouted violations | 0 | 0 | | flow | met | CI 9e8e33f |
+| drawn core: DRC errors, LVS, area | 0, match | 0, match, 0.137 mm2 | | layout | met | CI 9e8e33f |
+| wrong thermometer bits of the core after full-scale steps (project row) | 0 | 2; 0 at the other corners | ff_low_hot | extracted core alone | missed at ff_low_hot, pending | CI 9e8e33f |
 
 The schematic with estimated wire loads met the step, power and tt wake rows (CI de50111, design notes), and the extracted core misses them. At ff_low_hot the NMOS pair's drains leave saturation at a 1.0 V tap, which sets the offset miss there, and the same preamplifier's slow recovery from a full-scale overdrive sets the step and core-step misses. The wake-up code is right 16 to 44 ns after release at every corner, and the bias lines, whose wiring is far above the first floorplan's estimate, set the figure. The model's SNDR is limited by the column's and the preamplifiers' poles, which leave about 0.64 of a full-scale sine at 124 MHz at the comparators, and not by the noise estimate (design notes, Model). The design notes (doc/design_notes.rst) give the block results, the model, the drawn core, the crossings, the failures met on the way and the attempts on every missed row. The design review (doc/design_review.rst) lists the cases found in the plan and in the design as built, with what covers each.
 
