@@ -116,7 +116,9 @@ ff at 100 C and 1.32 V, ff at 100 C and 1.08 V), unless a corner is named.
      - at most 1 LSB
      - extracted
    * - Code error after full-scale steps
-     - 1.1 LSB (tt, ss narrow, ff_hot wide), 2.1 LSB (ff, 1.08 V, narrow)
+     - 1.1 LSB (tt, ss narrow, ff_hot wide), 2.1 LSB (ff, 1.08 V, narrow), for a step that
+       starts 0.25 ns after the CLK edge; a step that starts 0.5 to 1 ns after the edge fails
+       at tt too, by more
      - at most 1 LSB, not met
      - extracted
    * - DNL, narrow range, 99% of 200 converters

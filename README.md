@@ -24,7 +24,7 @@ Every figure comes from `signoff run signoff/lapseflash.toml` or `signoff run si
 | codes missing on the ramp, tt | 0 | 0 | both ranges | extracted | met | CI 9e8e33f |
 | code steps against the ramp, tt | 0 | 0 | both ranges | extracted | met | CI 9e8e33f |
 | transition error on the ramp, 250 MS/s | 1 LSB | 0.253 LSB | every corner, 4 samples per LSB | extracted | met | CI 9e8e33f |
-| code error after full-scale steps | 1 LSB | 2.1 LSB; 1.1 LSB at tt, ss_cold and ss_hot narrow and ff_hot wide | ff_low_hot, narrow | extracted | missed, pending | CI 9e8e33f |
+| code error after full-scale steps | 1 LSB | 2.1 LSB; 1.1 LSB at tt, ss_cold and ss_hot narrow and ff_hot wide | ff_low_hot, narrow; for a step that starts 0.25 ns after the CLK edge; a step that starts 0.5 to 1 ns after the edge fails at tt too, by more | extracted | missed, pending | CI 9e8e33f |
 | input and ladder lag after a step (project row) | 0.68 LSB | 0.604 LSB | ff_low_hot, narrow | extracted | met | CI 9e8e33f |
 | comparator offset sigma, 30 samples | 4 mV | 5.96 mV; 3.85 mV at the other corners | ff_low_hot, 1.0 V | schematic comparator | missed at ff_low_hot, pending | CI 9e8e33f |
 | DNL, narrow, 99% of 200 draws | 0.75 LSB | 0.513 LSB | ss_hot, sample 2 | model | met | CI 9e8e33f |
