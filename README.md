@@ -88,7 +88,7 @@ The model's benches (agreement, linearity, spectrum) are commands that simulate 
 
 ## CPU time
 
-ngspice analysis time of the run "CI 9e8e33f" on 8 cores (2,211 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 14,387 s it is over the 12,000 s that the project set itself (listed in signoff/pending). The .ci/run on a fresh clone of d5ae30b, which changed tests and documents only, gave every figure again to the last digit with 13,921 s of CPU and 2,125 s of wall time. With every run on its own, as on a CI machine of 2 cores, a run took about 9% less CPU than in this loaded one (the step bench at tt, 211 s against 231 s), so the simulations would take about 110 minutes on 2 cores of that host, inside the 120 minutes that a CI run may take but with little room. The .ci/run on a fresh clone of 55ac839, which changed documents only, gave the same worst figure in every row on a slower host, with 25,016 s of CPU and 3,657 s of wall time. There the step bench at tt took 275 to 282 s on an otherwise idle machine (355 s in that run), so the simulations would take about 165 minutes on 2 cores of that host, over the 120 minutes. The fifth corner added about 1,800 s to the benches that were there before, and the model's benches take 3,056 s with their planted fault. The ramp at 4 samples per LSB, the power run over 32 conversions and the memory row at tt alone took about 2,700 s off (design notes, CPU time).
+ngspice analysis time of the run "CI 9e8e33f" on 8 cores (2,211 s of wall time), summed per bench as .ci/run prints it, fault reruns included. At 14,387 s it is over the 12,000 s that the project set itself (listed in signoff/pending). The .ci/run on a fresh clone of d5ae30b, which changed tests and documents only, gave every figure again to the last digit with 13,921 s of CPU and 2,125 s of wall time. With every run on its own, as on a CI machine of 2 cores, a run took about 9% less CPU than in this loaded one (the step bench at tt, 211 s against 231 s), so the simulations would take about 110 minutes on 2 cores of that host, inside the 120 minutes that a CI run may take but with little room. The .ci/run on a fresh clone of f073209, which changed documents only, gave the same worst figure in every row on a slower host, with 18,123 s of CPU and 2,764 s of wall time. There the step bench at tt took 280 s, as on an otherwise idle machine, so the simulations would take about 150 minutes on 2 cores of that host, over the 120 minutes. The fifth corner added about 1,800 s to the benches that were there before, and the model's benches take 3,056 s with their planted fault. The ramp at 4 samples per LSB, the power run over 32 conversions and the memory row at tt alone took about 2,700 s off (design notes, CPU time).
 
 | Configuration | Bench | Runs | CPU time |
 |---|---|---|---|
